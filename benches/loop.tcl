@@ -196,6 +196,7 @@ proc loop::main {} {
     set channel [open $deck w]
     puts $channel "* loop bench, Tian probe between $gate and the gate of $device"
     puts $channel ".include \"$header\""
+    puts $channel ".option wnflag=1"
     puts $channel [join $cells \n]
     puts $channel [join $bench \n]
     puts $channel ".end"

@@ -1,6 +1,7 @@
 * headroom.spice   node voltages and device headroom at rest and at 20 uA
 * ==============================================================================
 * Not a specification bench: the figures are printed for the design notes only.
+.option wnflag=1
 .param ia = 0
 
 vdd   vdd 0 {vdd}

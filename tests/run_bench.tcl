@@ -51,7 +51,8 @@ proc run_bench::folder {bench} {
     return $path
 }
 
-# Models, temperature, supply and the caller's parameters, as signoff's header.
+# Models, finger binning, temperature, supply and the caller's parameters, as
+# signoff's header.
 proc run_bench::header {kit params} {
     set lines {}
     if {$kit ne "none"} {
@@ -64,7 +65,7 @@ proc run_bench::header {kit params} {
         }
         lappend lines ".lib $library $kit"
     }
-    lappend lines ".temp 27" ".param vdd=1.5"
+    lappend lines ".option wnflag=1" ".temp 27" ".param vdd=1.5"
     dict for {name value} $params {
         lappend lines ".param $name=$value"
     }

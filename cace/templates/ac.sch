@@ -76,6 +76,8 @@ C {devices/lab_pin.sym} 1020 -50 0 0 {name=p19 sig_type=std_logic lab=CM}
 N 1020 30 1020 50 {lab=GND}
 C {devices/gnd.sym} 1020 50 0 0 {name=l9 lab=GND}
 C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value="
+* Bin each device on its finger width W/nf, as in the extracted netlist.
+.option wnflag=1
 .param code = 0
 .control
 set num_threads=1

@@ -81,6 +81,8 @@ C {devices/lab_pin.sym} 1140 -50 0 0 {name=p20 sig_type=std_logic lab=NOUT}
 N 1140 30 1140 50 {lab=GND}
 C {devices/gnd.sym} 1140 50 0 0 {name=l10 lab=GND}
 C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value="
+* Bin each device on its finger width W/nf, as in the extracted netlist.
+.option wnflag=1
 .param code = 0
 .control
 set num_threads=1

@@ -92,6 +92,8 @@ C {devices/lab_pin.sym} 1020 -50 0 0 {name=p23 sig_type=std_logic lab=CM}
 N 1020 30 1020 50 {lab=GND}
 C {devices/gnd.sym} 1020 50 0 0 {name=l13 lab=GND}
 C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value="
+* Bin each device on its finger width W/nf, as in the extracted netlist.
+.option wnflag=1
 .param code = 15
 .param ramp = 1u
 .csparam iddfloor = CACE\{idd_floor_ua\}
