@@ -6,7 +6,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC  := $(KIT)/libs.tech/magic/sky130A.magicrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1'
 
-.PHONY: all netlist benches layout test signoff clean
+.PHONY: all netlist benches layout tables tables-update network-noise size predict test signoff clean
 
 all: signoff
 
@@ -38,6 +38,37 @@ build/layout/anode_preamp.gds: netlist/anode_preamp.spice layout/anode_preamp.tc
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/anode_preamp.tcl </dev/null
 	@test -s $@
+
+# ------------------------------------------------------------------------------
+# gm/ID tables
+# ------------------------------------------------------------------------------
+tables:
+	tclsh sizing/sweep.tcl -out build/tables
+
+tables-update:
+	@mkdir -p sizing/tables
+	cp build/tables/*.tsv sizing/tables/
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+SPEC ?= anode_preamp
+
+size:
+	@mkdir -p $(HOME)/.xschem
+	tclsh sizing/size.tcl sizing/specs/$(SPEC).tcl
+
+# ------------------------------------------------------------------------------
+# Prediction against the last sign-off run
+# ------------------------------------------------------------------------------
+predict:
+	tclsh sizing/predict.tcl
+
+# ------------------------------------------------------------------------------
+# Network noise
+# ------------------------------------------------------------------------------
+network-noise:
+	tclsh sizing/netnoise.tcl
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
