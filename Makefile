@@ -77,7 +77,7 @@ test:
 	@mkdir -p $(HOME)/.xschem
 	tclsh tests/all.tcl
 
-signoff: netlist benches layout
+signoff: netlist benches tables layout
 	signoff run signoff/anode_preamp.toml
 
 clean:

@@ -142,3 +142,11 @@ The rows mc_yield, mc_stability and pulse_gain and the stretch rows psrr, delay_
 yet. The input impedance, the noise and the phase margin follow from the booster, whose DC gain is too low for
 50 ohm and whose PMOS pair carries two noisy devices, and from the routing capacitance at the booster output in the
 first layout. The sizing study of the next step re-sizes the booster with the tool's tables.
+
+The wiring of the first layout also raises the input impedance. The tt zin deck that sign-off writes for the
+extracted netlist gives 123 to 136 ohm over the codes. With the resistors of the VDD wiring set to 10 mohm in a
+copy of that deck's netlist it gives 102 ohm at every code, and with those of any other net shorted it changes by
+less than 1.5 ohm. The output legs' signal current flows in the shared VDD wiring and feeds back into the loop, and
+the effect grows with the code. Separate VDD feeds for the booster, the follower and the mirror legs are the
+fix to try in the next layout. These runs were made outside CI on the sign-off run of commit 368e0ba with ``wnflag=1``, with shorted
+copies of ``build/signoff/anode_preamp/spec/zin/tt/cells.spice``.

@@ -25,8 +25,10 @@ R4     ff, 1.65 V, 85 C: the reference's spread     high      bias currents size
                                                               the same resistor kind as RV
 R5     ss_lv_cold: start-up compared with the DC    high      transient from 0 V with uic, fixed windows      startup bench (1 us and 1 ms ramps); the
        point of the same solver always passes                 (V(IN) 0.20 to 0.40 V, I(VDD) above a floor)    start-up fault entry is pending
-R6     ss, -40 C: the table grid misses VDS of      medium    not built yet (sizing tool)                     pending (sizing tool)
-       0.17 V and the corner temperatures
+R6     ss, -40 C: the table grid misses VDS of      medium    VDS from 0.05 V, one table per process and      ``tests/lookup.test`` (a point just past
+       0.17 V and the corner temperatures                     temperature of the corners (15 tables), VSB     and just inside each edge of L, VDS, VSB,
+                                                              0, 0.3 and 0.6 V; a lookup outside the grid     VGS, gm/ID and ID/W), the tables rebuilt
+                                                              is an error that names the quantity and edge    and compared in every sign-off run
 R7     samples failing at one corner each pass      medium    limit 0.975 at each of the two corners, in the  pending (mc bench)
        a mean over both corners                               locked mc_yield row
 R8     G = 1 with 100 uA/V from VDD: the plan's     medium    not built yet (psrr bench)                      pending (psrr bench)

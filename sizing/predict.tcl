@@ -39,21 +39,9 @@ namespace eval predict {
     variable sweep_to   1e9
 }
 
+source [file join $predict::here files.tcl]
 source [file join $predict::here lookup.tcl]
 source [file join $predict::here linear.tcl]
-
-proc predict::slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc predict::spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # ------------------------------------------------------------------------------
 # Netlist
@@ -62,7 +50,7 @@ proc predict::spit {path text} {
 # Returns {ports {..} devices {NAME {kind mos|res model M nodes {..} l L w W nf NF} ...}}
 proc predict::read_netlist {path} {
     variable mosfets
-    set text [slurp $path]
+    set text [files::slurp $path]
     set lines {}
     foreach line [split $text \n] {
         if {[string match +* $line] && [llength $lines]} {
@@ -153,8 +141,8 @@ proc predict::op_deck {netlist block codes} {
     }
     set lines [list "* operating point of anode_preamp for the tool's prediction" \
         ".lib $library tt" ".option wnflag=1" ".temp 27" ".param vdd=1.5" ".param code=0" \
-        [string trimright [slurp $netlist]] \
-        [string trimright [slurp [file join $root sim nodeset.spice]]] \
+        [string trimright [files::slurp $netlist]] \
+        [string trimright [files::slurp [file join $root sim nodeset.spice]]] \
         "x1 IN OUT G0 G1 G2 G3 VDD 0 anode_preamp" \
         "Vdd VDD 0 {vdd}"]
     for {set bit 0} {$bit < 4} {incr bit} {
@@ -184,9 +172,9 @@ proc predict::op_deck {netlist block codes} {
 proc predict::operating_points {netlist block codes folder} {
     variable quantities
     file mkdir $folder
-    spit [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\n"
+    files::spit [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\n"
     set deck [file join $folder op.spice]
-    spit $deck [op_deck $netlist $block $codes]
+    files::spit $deck [op_deck $netlist $block $codes]
     set log [file join $folder op.log]
     set notes [file join $folder op.err]
     set ::env(SPICE_USERINIT_DIR) $folder
@@ -194,8 +182,8 @@ proc predict::operating_points {netlist block codes folder} {
     if {[catch {exec stdbuf -oL ngspice -b $deck > $log 2> $notes} message]} {
         error "ngspice failed on $deck ($message), see $log"
     }
-    read_points [slurp $notes] {} {} $notes
-    return [read_points [slurp $log] $block $codes $log]
+    read_points [files::slurp $notes] {} {} $notes
+    return [read_points [files::slurp $log] $block $codes $log]
 }
 
 proc predict::read_points {text block codes source} {
@@ -306,7 +294,7 @@ proc predict::wiring {path block} {
     }
     set lumped {}
     set number 0
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [files::slurp $path] \n] {
         incr number
         if {![regexp -nocase {^C} $line]} {
             continue
@@ -470,7 +458,7 @@ proc predict::signoff_figures {path corner} {
     if {![file isfile $path]} {
         error "missing $path: run signoff run signoff/anode_preamp.toml first"
     }
-    set lines [split [string trim [slurp $path]] \n]
+    set lines [split [string trim [files::slurp $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path: unexpected header [lindex $lines 0]"
     }

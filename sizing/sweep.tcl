@@ -41,22 +41,7 @@ namespace eval sweep {
     variable done
 }
 
-# ------------------------------------------------------------------------------
-# Files
-# ------------------------------------------------------------------------------
-proc sweep::slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc sweep::spit {path text} {
-    set channel [open $path w]
-    fconfigure $channel -translation lf
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 # ------------------------------------------------------------------------------
 # Table names
@@ -75,7 +60,7 @@ proc sweep::kit_library {} {
 
 proc sweep::sections {path} {
     set found {}
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [files::slurp $path] \n] {
         if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name]} {
             lappend found [string tolower $name]
         }
@@ -384,7 +369,7 @@ proc sweep::write_table {path spec rows} {
     foreach row $rows {
         lappend lines [join $row \t]
     }
-    spit $path.part [join $lines \n]\n
+    files::spit $path.part [join $lines \n]\n
     file rename -force $path.part $path
 }
 
@@ -394,8 +379,8 @@ proc sweep::write_table {path spec rows} {
 proc sweep::prepare {folder deck} {
     file delete -force $folder
     file mkdir $folder
-    spit [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\n"
-    spit [file join $folder deck.spice] $deck
+    files::spit [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\n"
+    files::spit [file join $folder deck.spice] $deck
 }
 
 # Stdout goes through a pipe and stderr to a file of its own, so that notes
@@ -413,8 +398,8 @@ proc sweep::finish {channel folder text} {
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message]
     set log [file join $folder run.log]
-    spit $log $text
-    set errors [slurp [file join $folder stderr.log]]
+    files::spit $log $text
+    set errors [files::slurp [file join $folder stderr.log]]
     foreach line [split $errors \n] {
         if {[regexp $fatal $line]} {
             error "[file join $folder deck.spice]: ngspice failed: [string trim $line]"

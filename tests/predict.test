@@ -160,21 +160,21 @@ test predict-4.2 {a missing values file fails} -body {
 
 test predict-4.3 {a row with 15 values at the corner fails} -body {
     set path [file join $scratch short.csv]
-    set lines [split [string trim [predict::slurp [file join $cases predict_values.csv]]] \n]
-    predict::spit $path [join [lreplace $lines 1 1] \n]
+    set lines [split [string trim [files::slurp [file join $cases predict_values.csv]]] \n]
+    files::spit $path [join [lreplace $lines 1 1] \n]
     predict::signoff_figures $path tt
 } -returnCodes error -match glob -result {*zin has 15 values at tt, not 16}
 
 test predict-4.4 {a value that is not a number fails} -body {
     set path [file join $scratch garbled.csv]
-    set lines [split [string trim [predict::slurp [file join $cases predict_values.csv]]] \n]
-    predict::spit $path [join [lreplace $lines 2 2 zin,tt,1O1.0,ohm,layout] \n]
+    set lines [split [string trim [files::slurp [file join $cases predict_values.csv]]] \n]
+    files::spit $path [join [lreplace $lines 2 2 zin,tt,1O1.0,ohm,layout] \n]
     predict::signoff_figures $path tt
 } -returnCodes error -match glob -result {*zin at tt is not a number: 1O1.0}
 
 test predict-4.5 {an unexpected header fails} -body {
     set path [file join $scratch header.csv]
-    predict::spit $path "figure,value\nzin,1\n"
+    files::spit $path "figure,value\nzin,1\n"
     predict::signoff_figures $path tt
 } -returnCodes error -match glob -result {*unexpected header figure,value}
 
@@ -190,7 +190,7 @@ test predict-5.1 {the landed netlist is read with its ports and every device} -b
 
 test predict-5.2 {an element that is not a kit device fails} -body {
     set path [file join $scratch ideal.spice]
-    predict::spit $path ".subckt top A B\nR1 A B 1k\n.ends\n"
+    files::spit $path ".subckt top A B\nR1 A B 1k\n.ends\n"
     predict::read_netlist $path
 } -returnCodes error -match glob -result {*line 2 is not a kit device: R1 A B 1k}
 
@@ -226,14 +226,14 @@ test predict-6.1 {wiring caps add up per net pair, caps within one net drop out}
 test predict-6.2 {a piece that belongs to no schematic net fails} -body {
     set block [predict::read_netlist [file join $cases predict_pair.spice]]
     set path [file join $scratch stray.spice]
-    predict::spit $path "Cw0 nokit__a_1t0 VSS 1e-15\n"
+    files::spit $path "Cw0 nokit__a_1t0 VSS 1e-15\n"
     predict::wiring $path $block
 } -returnCodes error -match glob -result {*line 1: nokit__a_1t0 belongs to no schematic net}
 
 test predict-6.3 {a capacitor line that is not four fields fails} -body {
     set block [predict::read_netlist [file join $cases predict_pair.spice]]
     set path [file join $scratch short.spice]
-    predict::spit $path "Cw0 OUT VSS\n"
+    files::spit $path "Cw0 OUT VSS\n"
     predict::wiring $path $block
 } -returnCodes error -match glob -result {*line 1: unparsed capacitor: Cw0 OUT VSS}
 

@@ -11,10 +11,23 @@ Two commands do everything on a fresh machine with the tools below:
 
 | command     | does                                                                                   |
 |-------------|----------------------------------------------------------------------------------------|
-| `make`      | netlists the schematic, generates the benches, draws the layout and runs `signoff run signoff/anode_preamp.toml` |
+| `make`      | netlists the schematic, generates the benches, rebuilds the gm/ID tables, draws the layout and runs `signoff run signoff/anode_preamp.toml` |
 | `make test` | runs the tcltest suites (`tclsh tests/all.tcl`), which is the project's test command    |
 
-`.ci/run` installs the Debian packages it uses, then runs the same steps and prints `signoff/pending`.
+`.ci/run` installs the Debian packages it uses, then runs the same steps, prints acceptance A and B
+(`make network-noise`, `make predict`) and prints `signoff/pending`.
+
+The sizing tool has its own targets, listed in the following table.
+
+| command              | does                                                                                   |
+|----------------------|----------------------------------------------------------------------------------------|
+| `make tables`        | sweeps the three tabled devices at the five process and temperature corners into `build/tables/` (`JOBS` sets the parallel runs, default the core count) |
+| `make tables-update` | copies `build/tables/*.tsv` over the committed tables in `sizing/tables/`               |
+| `make size SPEC=NAME`| sizes the schematic that `sizing/specs/NAME.tcl` names and writes W, L and nf into it   |
+| `make predict`       | acceptance B: the tool's gm, zin, gain and bandwidth beside ngspice and the last sign-off run |
+| `make network-noise` | acceptance A: the reference document's network-noise error at 6.6 kohm and 1 kohm      |
+
+The tool is described in `doc/sizing_tool.rst`.
 
 ## 2 Tools
 
@@ -40,6 +53,7 @@ The folders are listed in the following table.
 
 | path        | holds                                                                  |
 |-------------|------------------------------------------------------------------------|
+| `sizing/`   | gm/ID sizing tool, its specs and the committed tables (generated)       |
 | `xschem/`   | block schematic and symbol                                             |
 | `netlist/`  | LVS netlist written by `make netlist` (generated, committed)            |
 | `cace/`     | testbench templates with CACE placeholders and the bench generator     |
