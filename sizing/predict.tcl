@@ -485,11 +485,7 @@ proc predict::signoff_figures {path corner} {
         }
         dict set result $key $values
     }
-    set gains {}
-    foreach error [dict get $result gain] code [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 0 end] {
-        lappend gains [expr {(8.0 + $code) / 16.0 * (1.0 + $error / 100.0)}]
-    }
-    dict set result gain $gains
+    dict set result gain [gains_from_errors [dict get $result gain]]
     return $result
 }
 
