@@ -6,7 +6,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC  := $(KIT)/libs.tech/magic/sky130A.magicrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1'
 
-.PHONY: all netlist benches layout tables tables-update network-noise size predict test signoff clean
+.PHONY: all netlist benches layout tables tables-update network-noise size predict headroom noise-breakdown test signoff clean
 
 all: signoff
 
@@ -69,6 +69,18 @@ predict:
 # ------------------------------------------------------------------------------
 network-noise:
 	tclsh sizing/netnoise.tcl
+
+# ------------------------------------------------------------------------------
+# Design probes on the schematic
+# ------------------------------------------------------------------------------
+CORNER ?= tt
+CODE   ?= 0
+
+headroom:
+	tclsh sim/headroom.tcl -corner $(CORNER)
+
+noise-breakdown:
+	tclsh sim/noise_breakdown.tcl -corner $(CORNER) -code $(CODE) -points 200
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

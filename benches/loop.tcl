@@ -10,6 +10,7 @@ namespace eval loop {
     variable model {^(sky130_fd_pr__)?nfet_01v8_lvt$}
     variable input {^in(__.*)?$}
     variable codes 16
+    variable levels {"at rest" "at the anode peak"}
     variable fatal {(?i)^\s*(error|fatal)\y|\yerror:|simulation\(s\) aborted|timestep too small|no such command|is not a valid .* line|undefined parameter|unable to open|too (few|many) parameters for subcircuit|no such vector|cannot compute}
 }
 
@@ -179,6 +180,7 @@ proc loop::with_probe {cards} {
 proc loop::main {} {
     variable root
     variable codes
+    variable levels
     variable fatal
 
     set header  [setting SIGNOFF_HEADER]
@@ -217,15 +219,18 @@ proc loop::main {} {
 
     set margins [regexp -all -inline -line {^pm_deg = (\S+)\s*$} $text]
     set margins [lmap {line value} $margins {set value}]
-    if {[llength $margins] != $codes} {
-        error "ngspice printed [llength $margins] phase margins, not $codes (see $log)"
+    set expected [expr {$codes * [llength $levels]}]
+    if {[llength $margins] != $expected} {
+        error "ngspice printed [llength $margins] phase margins, not $expected (see $log)"
     }
-    set code 0
+    set index 0
     foreach value $margins {
         if {![string is double -strict $value]} {
-            error "code $code: the loop gain does not fall through 0 dB between 10 kHz and 2 GHz, or its phase there is above 0 deg (see $log)"
+            set code [expr {$index % $codes}]
+            set level [lindex $levels [expr {$index / $codes}]]
+            error "code $code $level: the loop gain does not fall through 0 dB between 10 kHz and 2 GHz, or its phase there is above 0 deg (see $log)"
         }
-        incr code
+        incr index
     }
     foreach value $margins {
         puts "pm_deg = $value"

@@ -7,7 +7,7 @@ package require yaml
 
 namespace eval make_benches {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
-    variable benches {zin ac gain noise idd loop startup}
+    variable benches {zin ac gain noise idd loop startup pulse}
     variable cell    anode_preamp
     variable ports   8
 }

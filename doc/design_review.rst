@@ -69,3 +69,39 @@ Case  Failing case                                Severity  Fix or state        
       per code                                                code repeated in a sample repeats its gain)
                                                               is in its row
 ====  ==========================================  ========  ==============================================  ==========================================
+
+3 Findings of the revision-2 review
+===================================
+
+The review of revision 2 (the one-device booster, the bleed and the flat bias) is listed in the following
+table. The named risks without a failing case follow it.
+
+=====  ==========================================  ========  ==============================================  ==========================================
+Id     Failing case                                Severity  Fix                                             Covered by
+=====  ==========================================  ========  ==============================================  ==========================================
+R12    ss, 1.35 V, -40 C: the booster load keeps   high      M1 wide at high gm/ID (81 um), and a booster    stack check of the plan from the tables
+       0.17 V and runs in triode, so zin is about            current that falls to about 78 uA at that       (``sim/study/stack.tcl``: -0.28 V at
+       140 ohm                                               corner; the load keeps 0.16 V at rest and       ss_lv_cold); headroom bench with its
+                                                             0.14 V at the peak, at the edge of saturation   booster stack at rest and at the peak;
+                                                                                                             zin and loop at rest and at 20 uA;
+                                                                                                             zin row unmet at ss_lv_cold, pending
+R13    ss_lv_cold, code 15, chain of 8 nodes: a    high      VOUT_CM = 0.35 V in every bench (datasheet      every bench's output level; out_quiescent
+       spread event lifts the centre node beyond             default vout_cm), so 0.35 V + 66 mV + 0.52 V   row at every corner and code (unmet,
+       the 1.0 V output range                                stays under 1.0 V; out_quiescent is a row       pending); the three-node position case is
+                                                                                                             pending with the position bench
+R14    ff, 1.65 V, 85 C: IN falls to about 0.35 V  medium    start-up window 0.20 to 0.70 V; MB at gm/ID 11  startup bench at every corner; headroom
+       and a 0.35 to 0.70 V window reads a                   keeps VDSAT near 0.2 V against IN of 0.40 V     bench at ff_hv_hot (MB)
+       started block as failed; MB leaves
+       saturation
+R15    ff, 1.65 V, 85 C: the bleed's VSD equals    high      bleed in pfet_01v8_lvt, L = 2 um, gm/ID 12.7 at gain_error and pulse_gain rows at
+       the diode's VSG of about 0.33 V and it                tt, carrying 8 IREF against the mirror's rest   ff_hv_hot (-5.8 % and +1.2 %, met);
+       sits in triode, losing 10 to 16 % of the              of 5 IREF; its VSD at ff_hv_hot is 0.27 V,      headroom bench at ff_hv_hot; a bleed of
+       signal                                                0.13 V over its VDSAT                           10 IREF lost 16 % there (schematic run)
+R16    ff_hv_hot, code 15: the study's supply      high      the study trades noise at ss_lv_hot, code 0,    idd row at every code and corner; the
+       figures had no output legs                            against idd at ff_hv_hot, code 15, with legs    study's attempts
+                                                             and cancel sinks counted                        (``doc/noise_supply_study.rst``)
+risk   the phase margin at ff_hv_cold when the     -         series RZ and CZ at X, RZ = 0.8 um of           loop bench at every corner, code and both
+       loop crosses near 300 MHz                             res_xhigh_po                                    anode currents
+risk   the mirror pole at D1 when the bleed        -         the mirror rests at about 2 IREF, so D1's pole  bw row at every corner and code
+       lowers the diode's gm                                 stays above the 60 MHz row
+=====  ==========================================  ========  ==============================================  ==========================================

@@ -21,9 +21,9 @@ namespace eval predict {
         sky130_fd_pr__nfet_01v8     sky130_fd_pr__pfet_01v8
     }
 
-    # res_xhigh_po sheet resistance (ohm/sq) and the drawn width of the 0p35 cell
-    variable sheet_xhigh 2000.0
-    variable resistor_width 0.35
+    # poly resistor sheet resistance (ohm/sq) by kind; the cell name gives the width
+    variable sheet
+    array set sheet {high 325.0 xhigh 2000.0}
 
     # Under this drain current a device is taken as off
     variable off_current 1e-9
@@ -109,12 +109,12 @@ proc predict::read_netlist {path} {
             }
             dict set devices $first [dict create kind mos model $model nodes $nodes \
                 l [dict get $params l] w [dict get $params w] nf [dict get $params nf]]
-        } elseif {[regexp {^sky130_fd_pr__res_xhigh_po_0p35$} $model]} {
+        } elseif {[regexp {^sky130_fd_pr__res_(x?high)_po_([0-9])p([0-9]+)$} $model -> kind units decimals]} {
             if {[llength $nodes] != 3 || ![dict exists $params l]} {
                 error "$path line $number: a resistor needs 3 nodes and l: $line"
             }
             dict set devices $first [dict create kind res model $model nodes $nodes \
-                l [dict get $params l]]
+                l [dict get $params l] w $units.$decimals sheet $kind]
         } else {
             error "$path line $number has a model the block model does not know: $model"
         }
@@ -332,8 +332,7 @@ proc predict::wiring {path block} {
 
 # The bench holds VSS, VDD, the code pins and OUT at AC ground and drives IN.
 proc predict::block_network {block values {cin 0} {wires {}}} {
-    variable sheet_xhigh
-    variable resistor_width
+    variable sheet
     set ports [dict get $block ports]
     lassign $ports in out g0 g1 g2 g3 vdd vss
     set network [linear::network [list $out $g0 $g1 $g2 $g3 $vdd $vss]]
@@ -341,7 +340,7 @@ proc predict::block_network {block values {cin 0} {wires {}}} {
         set nodes [dict get $device nodes]
         if {[dict get $device kind] eq "res"} {
             lassign $nodes a b
-            set ohms [expr {$sheet_xhigh * [dict get $device l] / $resistor_width}]
+            set ohms [expr {$sheet([dict get $device sheet]) * [dict get $device l] / [dict get $device w]}]
             linear::add network g $a $b [expr {1.0 / $ohms}]
             continue
         }
@@ -477,13 +476,15 @@ proc predict::signoff_figures {path corner} {
         }
         dict lappend found $row $value
     }
+    # The zin bench prints 16 codes at rest, then 16 at the 20 uA anode peak;
+    # the model is of the rest point.
     set result {}
-    foreach {row key} {zin zin bw bw gain_error gain} {
+    foreach {row key count} {zin zin 32 bw bw 16 gain_error gain 16} {
         set values [dict get $found $row]
-        if {[llength $values] != 16} {
-            error "$path: $row has [llength $values] values at $corner, not 16"
+        if {[llength $values] != $count} {
+            error "$path: $row has [llength $values] values at $corner, not $count"
         }
-        dict set result $key $values
+        dict set result $key [lrange $values 0 15]
     }
     dict set result gain [gains_from_errors [dict get $result gain]]
     return $result

@@ -23,6 +23,8 @@ set pi    3.14159265358979
 set kt4   [expr {4 * 1.380649e-23 * 300.15}]
 set band  [expr {100e6 - 1e3}]
 set cin   10e-12
+set peak  20e-6
+set quick 1e-13
 
 proc law {code} {
     expr {(8.0 + $code) / 16}
@@ -46,22 +48,25 @@ proc dip_edge {k q f0 r} {
 # Stand-in parameters and runs
 # ==============================================================================
 
-# fake_preamp.spice with an ideal input (1 ohm), no pole below 1 THz, no
-# resonance, 200 uA of supply current and the designed gain law
+# fake_preamp.spice with an ideal input (1 ohm) that the DC current leaves
+# alone, no pole below 1 THz, no resonance, 200 uA of supply current and the
+# designed gain law
 proc fake {args} {
     set params {
         fake_lin 1e-15  fake_rin 1      fake_vin 0.3   fake_rnoise 1e15
         fake_pole 1e12  fake_q 10       fake_f1 10e6   fake_k1 0
         fake_f2 100e6   fake_k2 0       fake_rsupply 7500
-        fake_iq 0
+        fake_iq 0       fake_rslope 0
     }
     for {set code 0} {$code < 16} {incr code} {
         dict set params fake_g$code [law $code]
+        dict set params fake_lag$code $::quick
     }
     foreach {name value} $args {
-        if {$name eq "gains"} {
+        if {$name in {gains lags}} {
+            set prefix [dict get {gains fake_g lags fake_lag} $name]
             for {set code 0} {$code < 16} {incr code} {
-                dict set params fake_g$code [lindex $value $code]
+                dict set params $prefix$code [lindex $value $code]
             }
         } else {
             dict set params $name $value
@@ -71,10 +76,11 @@ proc fake {args} {
 }
 
 # fake_preamp_loop.spice with gain 100, poles at 1 MHz and 300 MHz, no
-# resonance and no delay
+# resonance, no delay and no square-law channel
 proc fake_loop {args} {
     set params [dict create fake_a0 100 fake_p1 1e6 fake_k 0 fake_f0 1e6 fake_q 1 \
-        fake_delay 1e-15 fake_ro 1000 fake_cg [expr {1 / (2 * $::pi * 1000 * 300e6)}] fake_gm 100]
+        fake_delay 1e-15 fake_ro 1000 fake_cg [expr {1 / (2 * $::pi * 1000 * 300e6)}] fake_gm 100 \
+        fake_beta 0]
     return [dict merge $params $args]
 }
 
@@ -224,6 +230,23 @@ test gen-1.6 {the datasheet gives every default the decks use} -body {
     dict get $defaults idd_floor_ua
 } -result 40
 
+test gen-1.8 {every template takes the output level and the anode peak from the datasheet} -body {
+    set found {}
+    foreach name $make_benches::benches {
+        set channel [open [file join $root cace templates $name.sch]]
+        set text [read $channel]
+        close $channel
+        lappend found [regexp -all -inline {name=Vcm value="[^"]*"} $text]
+        if {[regexp {\m(20u|20e-6|2e-5)\M} $text literal]} {
+            lappend found "$name holds $literal"
+        }
+        if {$name in {zin loop pulse} && [string first "CACE\\{anode_peak\\}" $text] < 0} {
+            lappend found "$name does not use anode_peak"
+        }
+    }
+    lsort -unique $found
+} -result {{{name=Vcm value="CACE\{vout_cm\}"}}}
+
 test gen-1.7 {a missing datasheet fails} -body {
     make_benches::defaults [file join $cases nokit.yaml]
 } -returnCodes error -match glob -result {cannot read the datasheet *nokit.yaml}
@@ -296,6 +319,18 @@ test run-1.2 {a missing figure fails the run} -body {
     run_bench::values ac [string repeat "bw_mhz = 61\n" 16] run.log
 } -returnCodes error -result {ac: peaking_db printed 0 times, not 16 (see run.log)}
 
+test run-1.5 {a pulse run without the spread fails} -body {
+    run_bench::values pulse [string repeat "peak_gain_err_pct = 1\ndelay_ns = 2\n" 16] run.log
+} -returnCodes error -result {pulse: delay_spread_ns printed 0 times, not 1 (see run.log)}
+
+test run-1.6 {an ngspice error in the pulse bench fails the run} -body {
+    bench pulse [dict remove [fake] fake_lag5]
+} -returnCodes error -match glob -result {pulse: ngspice*}
+
+test run-1.7 {the loop bench takes no other deck} -body {
+    run_bench::run loop $fake_loop -kit none -params [fake_loop] -deck [file join $cases nokit.spice]
+} -returnCodes error -result {the loop bench reads benches/loop.spice itself, so it takes no -deck}
+
 test run-1.3 {a missing DUT netlist fails the run} -body {
     run_bench::run zin [file join $cases nokit.spice] -kit none
 } -returnCodes error -match glob -result {missing DUT netlist *nokit.spice}
@@ -312,7 +347,7 @@ test run-1.4 {a DUT that defines no anode_preamp fails in ngspice} -body {
 # zin
 # ==============================================================================
 
-test zin-1.1 {|R + j 2 pi f L| at 10 MHz, every code} -body {
+test zin-1.1 {|R + j 2 pi f L| at 10 MHz, every code, at rest and at the peak} -body {
     set expected [expr {hypot(40, 2 * $pi * 10e6 * 0.5e-6)}]
     near [dict get [bench zin [fake fake_rin 40 fake_lin 0.5e-6]] zin_ohm] $expected 1e-4
 } -result ok
@@ -320,6 +355,12 @@ test zin-1.1 {|R + j 2 pi f L| at 10 MHz, every code} -body {
 test zin-1.2 {just past the 50 ohm limit on either side} -body {
     list [near [dict get [bench zin [fake fake_rin 50.5]] zin_ohm] 50.5 1e-4] \
          [near [dict get [bench zin [fake fake_rin 49.5]] zin_ohm] 49.5 1e-4]
+} -result {ok ok}
+
+# 45 ohm at rest, 45 + 275 kohm/A x 20 uA = 50.5 ohm with the peak current
+test zin-1.3 {the second 16 values carry the anode's 20 uA DC current} -body {
+    set values [dict get [bench zin [fake fake_rin 45 fake_rslope 275e3]] zin_ohm]
+    list [near [lrange $values 0 15] 45 1e-4] [near [lrange $values 16 end] 50.5 1e-4]
 } -result {ok ok}
 
 # ==============================================================================
@@ -507,12 +548,12 @@ test startup-1.1 {IN at 0.3 V with 200 uA settles in both ramps} -body {
 
 test startup-1.2 {IN just outside the window on either side} -body {
     list [dict get [bench startup [fake fake_vin 0.19]] settled] \
-         [dict get [bench startup [fake fake_vin 0.41]] settled]
+         [dict get [bench startup [fake fake_vin 0.71]] settled]
 } -result {{0 0} {0 0}}
 
 test startup-1.3 {IN just inside the window on either side} -body {
     list [dict get [bench startup [fake fake_vin 0.21]] settled] \
-         [dict get [bench startup [fake fake_vin 0.39]] settled]
+         [dict get [bench startup [fake fake_vin 0.69]] settled]
 } -result {{1 1} {1 1}}
 
 test startup-1.4 {supply current just under and just over the 40 uA floor} -body {
@@ -525,6 +566,258 @@ test startup-1.4 {supply current just under and just over the 40 uA floor} -body
 test startup-1.5 {a slow input settles only in the second, slower run} -body {
     dict get [bench startup [fake fake_rin 5e6]] settled
 } -result {0 1}
+
+# ==============================================================================
+# pulse
+# ==============================================================================
+
+# The anode current of the plan: 20 uA peak at 50 ns, a Gaussian rise of 10 ns
+# from 10 to 90 % and an exponential decay of 50 ns
+proc anode {time} {
+    set sigma [expr {10e-9 / (sqrt(2 * log(10)) - sqrt(2 * log(10 / 9.0)))}]
+    if {$time < 50e-9} {
+        return [expr {$::peak * exp(-0.5 * (($time - 50e-9) / $sigma) ** 2)}]
+    }
+    expr {$::peak * exp(-($time - 50e-9) / 50e-9)}
+}
+
+# Peak of a sampled wave and the time of its first rise through half of it
+proc rise_of {times wave} {
+    set top [tcl::mathfunc::max {*}$wave]
+    set half [expr {$top / 2}]
+    set before 0.0
+    set then 0.0
+    foreach time $times value $wave {
+        if {$value >= $half} {
+            return [list $top [expr {$then + ($half - $before) / ($value - $before) * ($time - $then)}]]
+        }
+        set before $value
+        set then $time
+    }
+    error "the wave never reaches half its peak"
+}
+
+# The anode current through single poles of the given time constants, in 2 ps
+# steps with the input linear over each step. Returns the output's peak over
+# the input's and the delay of its 50 % point in ns.
+proc through_poles {taus} {
+    set step 2e-12
+    set states [lrepeat [llength $taus] 0.0]
+    set factors [lmap tau $taus {expr {exp(-$step / $tau)}}]
+    set times {}
+    set inputs {}
+    set outputs {}
+    set previous [anode 0.0]
+    for {set i 1} {$i <= 100000} {incr i} {
+        set time [expr {$i * $step}]
+        set from $previous
+        set to [anode $time]
+        set previous $to
+        set next {}
+        foreach state $states tau $taus factor $factors {
+            set slope [expr {($to - $from) / $step}]
+            set value [expr {$to - $slope * $tau + ($state - $from + $slope * $tau) * $factor}]
+            lappend next $value
+            set from $state
+            set to $value
+        }
+        set states $next
+        lappend times $time
+        lappend inputs $previous
+        lappend outputs $to
+    }
+    lassign [rise_of $times $inputs] top_in edge_in
+    lassign [rise_of $times $outputs] top_out edge_out
+    list [expr {$top_out / $top_in}] [expr {($edge_out - $edge_in) * 1e9}]
+}
+
+# Poles of the stand-in: 1 ohm with the 10 pF source, fake_pole at 1 THz
+# and the code's lag
+set input_tau [expr {1 * $cin}]
+set pole_tau  [expr {1 / (2 * $pi * 1e12)}]
+
+proc delay_of {lag} {
+    lindex [through_poles [list $::input_tau $::pole_tau $lag]] 1
+}
+
+# Lag of 0.5 ns at every code but codes 2 and 13
+proc spread_lags {low high} {
+    set lags [lrepeat 16 0.5e-9]
+    lset lags 2 $low
+    lset lags 13 $high
+    return $lags
+}
+
+set delay_quick [delay_of $quick]
+set delay_mid   [delay_of 0.5e-9]
+set delay_past  [delay_of 1.22e-9]
+set delay_under [delay_of 1.11e-9]
+
+# The deck's own source card and parameters, on their own
+proc pulse_wave {} {
+    set channel [open [file join $::root benches pulse.spice]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept {}
+    set inside 0
+    foreach line $lines {
+        if {[regexp -nocase {^\.param\s} $line]} {
+            lappend kept $line
+            set inside 0
+        } elseif {[regexp -nocase {^bpulse\s} $line]} {
+            lappend kept $line
+            set inside 1
+        } elseif {$inside && [string match +* $line]} {
+            lappend kept $line
+        } else {
+            set inside 0
+        }
+    }
+    if {![llength [lsearch -all -regexp $kept {(?i)^bpulse\s}]]} {
+        error "benches/pulse.spice holds no Bpulse card"
+    }
+
+    set folder [run_bench::folder pulse_shape]
+    set data [file join $folder wave.txt]
+    set deck [file join $folder wave.spice]
+    run_bench::spit $deck [join [concat {{* anode pulse of benches/pulse.spice}} {{.option wnflag=1}} \
+        $kept [list "Vmeter GND SRC 0" ".control" "set num_threads=1" "tran 0.05n 300n" \
+        "wrdata $data i(vmeter)" ".endc" ".end"]] \n]\n
+    set log [file join $folder wave.log]
+    set ::env(SPICE_USERINIT_DIR) $folder
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on the pulse source: $message"
+    }
+    foreach line [split [run_bench::slurp $log] \n] {
+        if {[regexp $run_bench::fatal $line]} {
+            error "ngspice failed on the pulse source: $line"
+        }
+    }
+    set times {}
+    set values {}
+    foreach line [split [string trim [run_bench::slurp $data]] \n] {
+        lassign [regexp -all -inline {\S+} $line] time value
+        lappend times $time
+        lappend values $value
+    }
+    list $times $values
+}
+
+# First time the wave rises through level, interpolated
+proc crossing_at {times wave level} {
+    set before 0.0
+    set then 0.0
+    foreach time $times value $wave {
+        if {$value >= $level} {
+            return [expr {$then + ($level - $before) / ($value - $before) * ($time - $then)}]
+        }
+        set before $value
+        set then $time
+    }
+    error "the wave never reaches $level"
+}
+
+# Value of the wave at a time, interpolated
+proc value_at {times wave at} {
+    set before 0.0
+    set then 0.0
+    foreach time $times value $wave {
+        if {$time >= $at} {
+            return [expr {$before + ($at - $then) / ($time - $then) * ($value - $before)}]
+        }
+        set before $value
+        set then $time
+    }
+    error "the wave ends before $at"
+}
+
+test pulse-1.1 {the deck's pulse: 20 uA peak, 10 ns rise and 50 ns decay within 2 %} -body {
+    lassign [pulse_wave] times wave
+    set top [tcl::mathfunc::max {*}$wave]
+    set rise [expr {[crossing_at $times $wave [expr {0.9 * $top}]] - [crossing_at $times $wave [expr {0.1 * $top}]]}]
+    set decay [expr {150e-9 / log([value_at $times $wave 100e-9] / [value_at $times $wave 250e-9])}]
+    list [near $top 20e-6 0.02] [near $rise 10e-9 0.02] [near $decay 50e-9 0.02]
+} -result {ok ok ok}
+
+# The bench's 0.5 ns step reads the 5 ns pole's peak 0.1 % high and its delay
+# 7 ps late, so the figures are held to 0.15 points and 0.015 ns.
+test pulse-2.1 {a 5 ns pole and gains 1 % apart per code, every code} -body {
+    set tau 5e-9
+    lassign [through_poles [list $input_tau $tau $quick]] ratio delay
+    set gains {}
+    set errors {}
+    for {set code 0} {$code < 16} {incr code} {
+        set scale [expr {1 + 0.01 * $code}]
+        lappend gains [expr {$scale * [law $code]}]
+        lappend errors [expr {100 * ($scale * $ratio - 1)}]
+    }
+    set figures [bench pulse [fake fake_pole [expr {1 / (2 * $pi * $tau)}] gains $gains]]
+    list [close_to [dict get $figures peak_gain_err_pct] $errors 0.15] \
+         [close_to [dict get $figures delay_ns] $delay 0.015] \
+         [close_to [dict get $figures delay_spread_ns] 0 1e-6]
+} -result {ok ok ok}
+
+test pulse-2.2 {a peak gain error of +10.1 % and -10.1 % at every code} -body {
+    set result {}
+    foreach scale {1.101 0.899} {
+        set gains {}
+        for {set code 0} {$code < 16} {incr code} {
+            lappend gains [expr {$scale * [law $code]}]
+        }
+        lappend result [close_to [dict get [bench pulse [fake gains $gains]] peak_gain_err_pct] \
+            [expr {100 * ($scale - 1)}] 0.01]
+    }
+    set result
+} -result {ok ok}
+
+test pulse-2.3 {an output that never moves is a failed measure} -body {
+    set figures [bench pulse [fake gains [lrepeat 16 0]]]
+    list [lsort -unique [dict get $figures peak_gain_err_pct]] [lsort -unique [dict get $figures delay_ns]] \
+         [dict get $figures delay_spread_ns]
+} -result {failed failed failed}
+
+test pulse-3.1 {a spread just past 1 ns, greatest delay at a low code} -body {
+    set expected [expr {$delay_past - $delay_quick}]
+    set delays [lrepeat 16 $delay_mid]
+    lset delays 2 $delay_past
+    lset delays 13 $delay_quick
+    set figures [bench pulse [fake lags [spread_lags 1.22e-9 $quick]]]
+    set spread [dict get $figures delay_spread_ns]
+    list [expr {$expected > 1.0 && $expected < 1.05}] [expr {$spread > 1.0}] \
+         [close_to $spread $expected 0.015] [close_to [dict get $figures delay_ns] $delays 0.015]
+} -result {1 1 ok ok}
+
+test pulse-3.2 {a spread just past 1 ns, greatest delay at a high code} -body {
+    set expected [expr {$delay_past - $delay_quick}]
+    set delays [lrepeat 16 $delay_mid]
+    lset delays 2 $delay_quick
+    lset delays 13 $delay_past
+    set figures [bench pulse [fake lags [spread_lags $quick 1.22e-9]]]
+    set spread [dict get $figures delay_spread_ns]
+    list [expr {$spread > 1.0}] [close_to $spread $expected 0.015] \
+         [close_to [dict get $figures delay_ns] $delays 0.015]
+} -result {1 ok ok}
+
+test pulse-3.3 {a spread just under 1 ns} -body {
+    set expected [expr {$delay_under - $delay_quick}]
+    set spread [dict get [bench pulse [fake lags [spread_lags 1.11e-9 $quick]]] delay_spread_ns]
+    list [expr {$expected < 1.0 && $expected > 0.95}] [expr {$spread < 1.0}] [close_to $spread $expected 0.015]
+} -result {1 1 ok}
+
+# tests/cases/pulse_falling_edge.patch takes the output's 50 % point on its
+# falling edge. The case of pulse-2.1 must then read a wrong delay.
+test pulse-4.1 {the deck with the falling output edge misses the hand-calculated delay} -body {
+    set folder [run_bench::folder pulse_bug]
+    set copy [file join $folder pulse.spice]
+    file copy [file join $root benches pulse.spice] $copy
+    exec patch --batch --silent $copy [file join $cases pulse_falling_edge.patch]
+    set tau 5e-9
+    set delay [lindex [through_poles [list $input_tau $tau $quick]] 1]
+    set figures [run_bench::run pulse $fake -kit none -deck $copy \
+        -params [fake fake_pole [expr {1 / (2 * $pi * $tau)}]]]
+    set delays [dict get $figures delay_ns]
+    list [expr {[close_to $delays $delay 0.015] ne "ok"}] [expr {[tcl::mathfunc::min {*}$delays] > 30}]
+} -result {1 1}
 
 # ==============================================================================
 # loop
@@ -573,11 +866,31 @@ test loop-1.5 {M1 on a piece of IN, as an RC extraction splits it} -body {
 
 test loop-1.6 {a loop gain below unity at 1 Hz is a failed measure} -body {
     loop_run [fake_loop fake_a0 0.5]
-} -returnCodes error -match glob -result {*code 0: the loop gain does not fall through 0 dB*}
+} -returnCodes error -match glob -result {*code 0 at rest: the loop gain does not fall through 0 dB*}
 
 test loop-1.7 {positive feedback at the crossing is a failed measure} -body {
     loop_run [fake_loop fake_a0 -100]
-} -returnCodes error -match glob -result {*code 0: the loop gain does not fall through 0 dB*}
+} -returnCodes error -match glob -result {*code 0 at rest: the loop gain does not fall through 0 dB*}
+
+# Square-law M1 on the 1 Mohm leak. The booster of gain 100 and the 0.3 V
+# offset of the gate drive give VGS = 101 (0.3 - V(IN)), and beta VGS^2 must
+# carry V(IN)/1 Mohm plus the anode current, so gm = 2 beta VGS.
+proc square_law_gm {beta anode} {
+    set a [expr {$beta * 101 ** 2}]
+    set b 1e-6
+    set c [expr {0.3e-6 + $anode}]
+    set drop [expr {(-$b + sqrt($b * $b + 4 * $a * $c)) / (2 * $a)}]
+    expr {2 * $beta * 101 * $drop}
+}
+
+test loop-1.9 {a square-law M1: the second 16 margins carry the 20 uA DC current} -body {
+    set beta 0.2
+    set rest [lindex [reference_margins [fake_loop fake_gm [square_law_gm $beta 0]]] 0]
+    set high [lindex [reference_margins [fake_loop fake_gm [square_law_gm $beta $peak]]] 0]
+    set margins [loop_run [fake_loop fake_gm 0 fake_beta $beta]]
+    list [expr {$high > $rest + 10}] [close_to [lrange $margins 0 15] $rest 0.05] \
+         [close_to [lrange $margins 16 end] $high 0.05]
+} -result {1 ok ok}
 
 test loop-2.1 {no nfet_01v8_lvt on IN fails} -body {
     loop_run [fake_loop] [variant no_lvt {

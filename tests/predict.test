@@ -148,7 +148,7 @@ test predict-3.8 {a gain error list that is not 16 long fails} -body {
 # sign-off figures
 # ==============================================================================
 
-test predict-4.1 {tt figures are read in code order, the gain from its error} -body {
+test predict-4.1 {tt figures are read in code order, zin at rest only, the gain from its error} -body {
     set figures [predict::signoff_figures [file join $cases predict_values.csv] tt]
     list [lindex [dict get $figures zin] 0] [lindex [dict get $figures zin] 15] \
         [lindex [dict get $figures bw] 3] [format %.5f [lindex [dict get $figures gain] 2]]
@@ -158,12 +158,12 @@ test predict-4.2 {a missing values file fails} -body {
     predict::signoff_figures [file join $cases nokit.csv] tt
 } -returnCodes error -match glob -result {missing *nokit.csv: run signoff run*}
 
-test predict-4.3 {a row with 15 values at the corner fails} -body {
+test predict-4.3 {a zin row with 31 values at the corner fails} -body {
     set path [file join $scratch short.csv]
     set lines [split [string trim [files::slurp [file join $cases predict_values.csv]]] \n]
     files::spit $path [join [lreplace $lines 1 1] \n]
     predict::signoff_figures $path tt
-} -returnCodes error -match glob -result {*zin has 15 values at tt, not 16}
+} -returnCodes error -match glob -result {*zin has 31 values at tt, not 32}
 
 test predict-4.4 {a value that is not a number fails} -body {
     set path [file join $scratch garbled.csv]
@@ -182,11 +182,21 @@ test predict-4.5 {an unexpected header fails} -body {
 # netlist and operating points
 # ==============================================================================
 
+test predict-5.0 {a resistor's width and kind come from its cell name, and an unknown cell fails} -body {
+    set path [file join $scratch widths.spice]
+    files::spit $path ".subckt cell A B VSS\nXR1 A B VSS sky130_fd_pr__res_xhigh_po_1p41 L=2.82 mult=1\nXR2 B VSS VSS sky130_fd_pr__res_high_po_0p35 L=0.7 mult=1\n.ends\n"
+    set block [predict::read_netlist $path]
+    set wrong [file join $scratch wide.spice]
+    files::spit $wrong ".subckt cell A B VSS\nXR1 A B VSS sky130_fd_pr__res_xhigh_po_wide L=2.82 mult=1\n.ends\n"
+    list [dict get $block devices xr1 w] [dict get $block devices xr2 w] [dict get $block devices xr2 sheet] \
+        [catch {predict::read_netlist $wrong} message] [string match {*model the block model does not know*} $message]
+} -result {1.41 0.35 high 1 1}
+
 test predict-5.1 {the landed netlist is read with its ports and every device} -body {
     set block [predict::read_netlist [file join $root netlist anode_preamp.spice]]
     list [dict get $block ports] [dict size [dict get $block devices]] \
         [dict get $block devices xm1 nodes] [dict get $block devices xm1 w]
-} -result {{IN OUT G0 G1 G2 G3 VDD VSS} 74 {D1 GM1 IN VSS} 20}
+} -result {{IN OUT G0 G1 G2 G3 VDD VSS} 80 {D1 X IN VSS} 81.4}
 
 test predict-5.2 {an element that is not a kit device fails} -body {
     set path [file join $scratch ideal.spice]

@@ -9,13 +9,14 @@ namespace eval run_bench {
 
     # figures each bench prints, with the number of lines
     variable figures {
-        zin     {zin_ohm 16}
+        zin     {zin_ohm 32}
         ac      {bw_mhz 16 peaking_db 16}
         gain    {dnl_lsb 15 lsb_ratio 1 gain_err_pct 16}
         noise   {in_rms_na 32}
         idd     {idd_ua 16 iout_q_ua 16}
         startup {settled 2}
-        loop    {pm_deg 16}
+        loop    {pm_deg 32}
+        pulse   {peak_gain_err_pct 16 delay_ns 16 delay_spread_ns 1}
     }
 
     # lines of an ngspice log that void the run
@@ -104,19 +105,22 @@ proc run_bench::values {bench text source} {
 # Runs
 # ------------------------------------------------------------------------------
 
-# run BENCH DUT ?-kit tt|none? ?-params {name value ...}?
+# run BENCH DUT ?-kit tt|none? ?-params {name value ...}? ?-deck PATH?
 # Returns {figure {value ...}}; a failed measure stays in as the word failed.
 proc run_bench::run {bench dut args} {
     variable root
     variable figures
-    set options [dict merge {-kit tt -params {}} $args]
+    set options [dict merge [list -kit tt -params {} -deck [file join $root benches $bench.spice]] $args]
     if {![dict exists $figures $bench]} {
         error "unknown bench $bench"
     }
     if {![file isfile $dut]} {
         error "missing DUT netlist $dut"
     }
-    set deck [file join $root benches $bench.spice]
+    set deck [dict get $options -deck]
+    if {$bench eq "loop" && [dict exists $args -deck]} {
+        error "the loop bench reads benches/loop.spice itself, so it takes no -deck"
+    }
     if {![file isfile $deck]} {
         error "missing deck $deck"
     }
@@ -168,7 +172,7 @@ proc run_bench::run_loop {folder header dut} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] < 2} {
-        puts stderr "usage: tclsh tests/run_bench.tcl BENCH DUT ?-kit tt|none? ?-params {name value ...}?"
+        puts stderr "usage: tclsh tests/run_bench.tcl BENCH DUT ?-kit tt|none? ?-params {name value ...}? ?-deck PATH?"
         exit 2
     }
     if {[catch {run_bench::run {*}$::argv} result]} {

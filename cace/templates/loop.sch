@@ -55,7 +55,7 @@ N 120 -30 120 -50 {lab=IN}
 C {devices/lab_pin.sym} 120 -50 0 0 {name=p13 sig_type=std_logic lab=IN}
 N 120 30 120 50 {lab=SRC}
 C {devices/lab_pin.sym} 120 50 0 0 {name=p14 sig_type=std_logic lab=SRC}
-C {devices/isource.sym} 240 0 0 0 {name=Iin value="dc 0"}
+C {devices/isource.sym} 240 0 0 0 {name=Iin value="dc \{at_peak*CACE\{anode_peak\}\}"}
 N 240 -30 240 -50 {lab=SRC}
 C {devices/lab_pin.sym} 240 -50 0 0 {name=p15 sig_type=std_logic lab=SRC}
 N 240 30 240 50 {lab=GND}
@@ -79,6 +79,7 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 * Bin each device on its finger width W/nf, as in the extracted netlist.
 .option wnflag=1
 .param code = 0
+.param at_peak = 0
 .param tian_v = 1
 .param tian_i = 0
 .control
@@ -87,54 +88,60 @@ set num_threads=1
 * Tian, Visvanathan, Hantgan and Kundert, Striving for small-signal stability.
 * Run 1 drives the series source Vtian (tian_y minus tian_x), run 2 the
 * shunt source Itian into tian_x. benches/loop.tcl places both in the cell.
-let k = 0
-while k < 16
-  alterparam code = $&k
-  alterparam tian_v = 1
-  alterparam tian_i = 0
-  reset
-  ac dec 40 10k 2g
-  let vx = v(x1.tian_x)
-  let vy = v(x1.tian_y)
-  set voltage = $curplot
-  alterparam tian_v = 0
-  alterparam tian_i = 1
-  reset
-  ac dec 40 10k 2g
-  let vx = \{$voltage\}.vx
-  let vy = \{$voltage\}.vy
-  let iv = -i(v.x1.vtian)
+* Every code runs at rest and then with the anode's peak current sunk as DC.
+let pass = 0
+while pass < 2
+  let k = 0
+  while k < 16
+    alterparam at_peak = $&pass
+    alterparam code = $&k
+    alterparam tian_v = 1
+    alterparam tian_i = 0
+    reset
+    ac dec 40 10k 2g
+    let vx = v(x1.tian_x)
+    let vy = v(x1.tian_y)
+    set voltage = $curplot
+    alterparam tian_v = 0
+    alterparam tian_i = 1
+    reset
+    ac dec 40 10k 2g
+    let vx = \{$voltage\}.vx
+    let vy = \{$voltage\}.vy
+    let iv = -i(v.x1.vtian)
 
 * T = (Tv Ti - 1)/(Tv + Ti + 2) with Tv = -vx/vy from run 1 and
 * Ti = (1 - iv)/iv from run 2, iv flowing from tian_x to tian_y. It is
 * written without dividing by iv, which is zero at an ideal gate.
-  let tloop = -(vx*(1 - iv) + iv*vy)/(vy*(1 + iv) - vx*iv)
-  let tgain = db(tloop)
-  let tphase = cph(tloop)*180/pi
+    let tloop = -(vx*(1 - iv) + iv*vy)/(vy*(1 + iv) - vx*iv)
+    let tgain = db(tloop)
+    let tphase = cph(tloop)*180/pi
 
 * first fall through 0 dB, phase interpolated on the gain. A phase above
 * 0 deg there is positive feedback, a failed measure.
-  set margin = failed
-  if tgain[0] > 0
-    let n = length(tgain)
-    let j = 1
-    while j < n
-      if tgain[j] <= 0
-        let m = j - 1
-        let part = -tgain[m]/(tgain[j] - tgain[m])
-        let cross = tphase[m] + part*(tphase[j] - tphase[m])
-        let pm = 180 + cross
-        if pm <= 180
-          set margin = $&pm
+    set margin = failed
+    if tgain[0] > 0
+      let n = length(tgain)
+      let j = 1
+      while j < n
+        if tgain[j] <= 0
+          let m = j - 1
+          let part = -tgain[m]/(tgain[j] - tgain[m])
+          let cross = tphase[m] + part*(tphase[j] - tphase[m])
+          let pm = 180 + cross
+          if pm <= 180
+            set margin = $&pm
+          end
+          break
         end
-        break
+        let j = j + 1
       end
-      let j = j + 1
     end
+    echo pm_deg = $margin
+    destroy all
+    let k = k + 1
   end
-  echo pm_deg = $margin
-  destroy all
-  let k = k + 1
+  let pass = pass + 1
 end
 .endc
 "}

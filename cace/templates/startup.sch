@@ -116,7 +116,7 @@ while pass < 3
   let vend = vin[last]
   let iend = supply[last]
   let settled = 0
-  if vend >= 0.2 & vend <= 0.4 & iend > iddfloor
+  if vend >= 0.2 & vend <= 0.7 & iend > iddfloor
     let settled = 1
   end
   echo settled = $&settled

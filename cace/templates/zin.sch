@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ==============================================================================
-* zin.sch   input impedance at 10 MHz, every code
+* zin.sch   input impedance at 10 MHz, at rest and at the anode peak
 * ==============================================================================
 }
 G {}
@@ -55,7 +55,7 @@ N 120 -30 120 -50 {lab=IN}
 C {devices/lab_pin.sym} 120 -50 0 0 {name=p13 sig_type=std_logic lab=IN}
 N 120 30 120 50 {lab=SRC}
 C {devices/lab_pin.sym} 120 50 0 0 {name=p14 sig_type=std_logic lab=SRC}
-C {devices/isource.sym} 240 0 0 0 {name=Iin value="dc 0 ac 1"}
+C {devices/isource.sym} 240 0 0 0 {name=Iin value="dc \{at_peak*CACE\{anode_peak\}\} ac 1"}
 N 240 -30 240 -50 {lab=SRC}
 C {devices/lab_pin.sym} 240 -50 0 0 {name=p15 sig_type=std_logic lab=SRC}
 N 240 30 240 50 {lab=GND}
@@ -74,19 +74,26 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 * Bin each device on its finger width W/nf, as in the extracted netlist.
 .option wnflag=1
 .param code = 0
+.param at_peak = 0
 .control
 set num_threads=1
 
-* impedance at 10 MHz, every code
-let k = 0
-while k < 16
-  alterparam code = $&k
-  reset
-  ac lin 1 10meg 10meg
-  let zin = mag(v(in)/i(vin))
-  echo zin_ohm = $&zin
-  destroy all
-  let k = k + 1
+* impedance at 10 MHz, every code, at rest and then with the anode's peak
+* current sunk as DC
+let pass = 0
+while pass < 2
+  let k = 0
+  while k < 16
+    alterparam at_peak = $&pass
+    alterparam code = $&k
+    reset
+    ac lin 1 10meg 10meg
+    let zin = mag(v(in)/i(vin))
+    echo zin_ohm = $&zin
+    destroy all
+    let k = k + 1
+  end
+  let pass = pass + 1
 end
 .endc
 "}

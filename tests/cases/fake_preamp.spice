@@ -5,10 +5,13 @@
 * noisy, so the noise figures follow from its resistance alone.
 .subckt anode_preamp IN OUT G0 G1 G2 G3 VDD VSS
 
-* input: series L and R into a hold voltage that follows the supply
+* input: series L and R into a hold voltage that follows the supply, and a
+* drop of fake_rslope i abs(i)/2, whose resistance fake_rslope abs(i) grows
+* with the DC anode current
 Lin     IN    lin   {fake_lin}
 Rin     lin   sense {fake_rin} noisy=0
-Vsense  sense hold  0
+Vsense  sense drop  0
+Bdrop   drop  hold  V = 0.5*{fake_rslope}*I(Vsense)*abs(I(Vsense))
 Bhold   hold  VSS   V = {fake_vin/vdd}*V(VDD,VSS)
 Rnoise  IN    VSS   {fake_rnoise}
 
@@ -33,7 +36,14 @@ Ebump2  drive2 VSS  pole VSS 1
 Lbump2  drive2 mid2 {fake_q*1000/(2*3.14159265358979*fake_f2)}
 Cbump2  mid2  tap2  {1/(2*3.14159265358979*fake_f2*fake_q*1000)}
 Rbump2  tap2  VSS   1000 noisy=0
-Bshape  shape VSS   V = V(pole) + fake_k1*V(tap1) + fake_k2*V(tap2)
+
+* one more pole of fake_lag<code> seconds, on 1 pF, to give each code its own delay
+Blag    VSS   lag   I = (V(pole) - V(lag))*1e-12/pwl(V(code), 0,fake_lag0, 1,fake_lag1, 2,fake_lag2,
++                     3,fake_lag3, 4,fake_lag4, 5,fake_lag5, 6,fake_lag6, 7,fake_lag7, 8,fake_lag8,
++                     9,fake_lag9, 10,fake_lag10, 11,fake_lag11, 12,fake_lag12, 13,fake_lag13,
++                     14,fake_lag14, 15,fake_lag15)
+Clag    lag   VSS   1p
+Bshape  shape VSS   V = V(lag) + fake_k1*V(tap1) + fake_k2*V(tap2)
 
 * output current sourced out of OUT, and its quiescent part
 Bout    VSS   OUT   I = V(shape)*V(gain)/1000

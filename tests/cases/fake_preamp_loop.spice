@@ -34,8 +34,10 @@ Rout     OUT   VSS   1e6 noisy=0
 Rsupply  VDD   VSS   1e4 noisy=0
 .ends
 
-* stand-in for the kit device: gate capacitance and transconductance
+* stand-in for the kit device: gate capacitance, a fixed transconductance and a
+* square-law channel of fake_beta, whose gm follows the DC current
 .subckt sky130_fd_pr__nfet_01v8_lvt d g s b L=1 W=1 nf=1
 Cgate    g     b     {fake_cg*W/20}
 Gchannel d     s     g s {fake_gm*W/20}
+Bsquare  d     s     I = {fake_beta*W/20}*max(V(g,s), 0)^2
 .ends

@@ -27,6 +27,13 @@ The sizing tool has its own targets, listed in the following table.
 | `make predict`       | acceptance B: the tool's gm, zin, gain and bandwidth beside ngspice and the last sign-off run |
 | `make network-noise` | acceptance A: the reference document's network-noise error at 6.6 kohm and 1 kohm      |
 
+Two design probes run on the schematic at one corner (`CORNER`, default tt).
+
+| command                          | does                                                                      |
+|----------------------------------|---------------------------------------------------------------------------|
+| `make headroom CORNER=NAME`      | each device's VDS against VDSAT from the tables, at rest and at the 20 uA peak |
+| `make noise-breakdown CORNER=NAME CODE=N` | each device's integrated input-referred noise, sorted              |
+
 The tool is described in `doc/sizing_tool.rst`.
 
 ## 2 Tools
@@ -58,7 +65,7 @@ The folders are listed in the following table.
 | `netlist/`  | LVS netlist written by `make netlist` (generated, committed)            |
 | `cace/`     | testbench templates with CACE placeholders and the bench generator     |
 | `benches/`  | ngspice decks written by `make benches` (generated, committed)         |
-| `sim/`      | design probes that are not specification benches                       |
+| `sim/`      | design probes that are not specification benches, and the study's decks (`sim/study/`) |
 | `layout/`   | Magic Tcl layout generator                                              |
 | `signoff/`  | sign-off configuration, locked limits and `pending`                     |
 | `doc/`      | design notes and the design review table                                |
