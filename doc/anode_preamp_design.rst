@@ -117,7 +117,7 @@ ff_hv_hot and not at ss_lv_cold. The bleed keeps 0.13 V over its VDSAT at ff_hv_
 
 The worst figure of each row over the five corners, the 16 codes and, for zin and stability, both anode
 currents is listed in the following table. It comes from ``signoff run signoff/anode_preamp.toml`` at commit
-COMMIT, on the RC-extracted layout, and ended ``SIGNOFF OPEN``.
+4a7c6de, on the RC-extracted layout, and ended ``SIGNOFF OPEN``.
 
 =============  ===============  ========  ==========  ===============================
 Row            Limit            Worst     Corner      State

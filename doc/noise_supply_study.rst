@@ -22,7 +22,7 @@ stays binding and unmet in ``signoff/pending`` with the three recorded attempts 
 2 Method
 ========
 
-Each figure names its command. The runs were made at the commit that adds this file. The noise bench is the
+Each figure names its command. The runs were made at commit 4a7c6de, which adds this file. The noise bench is the
 sign-off bench ``benches/noise.spice``. ``sim/noise_breakdown.tcl`` runs it, or a candidate deck of
 ``sim/study/``, at a corner of the locked limits file, with the corner's process, temperature and resistor and
 capacitor models. It refers each device's output noise to the input by ngspice's own transfer and integrates it
@@ -128,8 +128,9 @@ total, onoise / gain     185.1        total              710.8
 6 Extracted block
 =================
 
-The sign-off run on the extracted block gives the figures of ``doc/anode_preamp_design.rst``, section 5. The
-noise row is missed at every corner, by most at ss_lv_hot.
+The sign-off run on the extracted block at commit 4a7c6de gives the figures of ``doc/anode_preamp_design.rst``,
+section 5. The noise row is missed at every corner and code, by most at ss_lv_hot (196 nA), and least at
+ss_lv_cold (103 nA).
 
 7 Recorded attempts at the noise row
 ====================================
