@@ -1,6 +1,6 @@
-=====================================
+======================================
 anode_preamp: design notes, revision 2
-=====================================
+======================================
 
 1 Circuit
 =========
@@ -12,7 +12,7 @@ IN therefore sits at the booster's VGS, 0.40 to 0.51 V over the corners, and no 
 input impedance is 1/(gm1 (1 + A)), with A the booster's gain at X.
 
 The booster's load XL is a pfet_01v8_lvt of L = 1 um at a low gm/ID, mirrored from XLR. The loop is compensated
-at X by a series res_xhigh_po (RZ) and an NMOS capacitor (CZ), so X looks resistive above the zero and the loop
+at X by a series res_high_po (RZ) and an NMOS capacitor (CZ), so X looks resistive above the zero and the loop
 that the 10 pF source closes has one dominant pole at IN. X drives only the gate of M1, and XB and XM1 are placed
 side by side to keep X short.
 
@@ -20,7 +20,8 @@ D1 holds the input of the PMOS mirror, a low-voltage cascode (PI with its cascod
 XBL. The bleed carries most of IQ, so the mirror rests at about 5 IREF while M1 carries IQ of 13 IREF. The base leg
 (8 units) is always on, and the binary legs have 1, 2, 4 and 8 units, so G = (8 + code)/16. Each leg's cascode
 gate is switched between VC (on) and VDD (off), an AC ground, so the switch adds no pole. The leg cascodes and the
-switches are pfet_01v8, whose leakage with the gate at VDD stays in the nanoampere range at ff_hv_hot.
+switches are pfet_01v8. A leg that is switched off carries 10 to 80 fA at ff_hv_hot and code 0 (schematic
+operating point), where the first cut's lvt cascodes leaked 0.3 to 2.7 uA per leg.
 
 Cancellation sinks (nfet_01v8, L = 4 um) remove G times the rest current from OUT. Their reference XKR takes its
 current from the PMOS reference line through XKP. Each sink has a series switch driven by the true code line.
@@ -28,8 +29,8 @@ current from the PMOS reference line through XKP. Each sink has a series switch 
 A beta multiplier (MN1, MN2, MP1, MP2 and RS) with a start-up branch (MSA, MSB, MSC) supplies IREF, about 3.6 uA at
 tt. RS and RZ are res_high_po, whose model is linear. The res_xhigh_po model's resistance falls with the voltage
 across it and turns negative at some 100 V, and with RS in res_xhigh_po gmin stepping settled on false operating
-points with NRS near 1e8 V and the reference off, on the extracted block (three of five sign-off runs, one or two
-points each). The res_high_po reference also spreads less over the corners (2.6 to 5.0 uA against 2.3 to 5.5 uA).
+points with the reference off on the extracted block, in four of five sign-off runs (one or two points each;
+NRS sat near 1e8 V in the three points that were examined). The res_high_po reference also spreads less over the corners (2.6 to 5.0 uA against 2.3 to 5.5 uA).
 
 The gate lines of MB, the booster load and the bleed (VBNF, VBL, VBB) and the sink reference VK are filtered
 by res_xhigh_po of 35 um and MOS capacitors of 100 um2, because the reference's noise reached the input through
@@ -62,26 +63,27 @@ stays under the 1.0 V output range from 0.35 V.
 the unit fingers drawn in the schematic. The devices are listed in the following table, with the current at tt
 in units of IREF.
 
-=========  ===============  =======  =====  ===  ========  ====================================
-Device     Type             W (um)   L (um) nf   Current   Role
-=========  ===============  =======  =====  ===  ========  ====================================
-XB         nfet_01v8_lvt    314.8    0.5    40   22 IREF   booster, gm/ID 22.3
-XL, XLR    pfet_01v8_lvt    70.5/2.3 1      9/1  24, 1     booster load, gm/ID 8.3
-RZ, CZ     res_high_po,     0.35,    2.84,  -    -         lead zero at X, about 3.8 kohm
-           nfet_01v8        10/10
-XM1        nfet_01v8_lvt    81.4     0.35   11   13 IREF   common gate, gm/ID 22.8
-XMB        nfet_01v8        26       2      13   13 IREF   sink at IN
-XBL, XBR   pfet_01v8_lvt    197.8/   2      25/4 8, 1      bleed into D1 and its reference
-                            24.7
-XPI, XCI   lvt / pfet_01v8  32       0.5    16   5 IREF    mirror input and its cascode
-XPB, XCB   lvt / pfet_01v8  16       0.5    8    2.5 IREF  base leg, 8 units
-XP0..XP3   pfet_01v8_lvt    2..16    0.5    1..8 G 5 IREF  binary legs, 1, 2, 4, 8 units
-XC0..XC3   pfet_01v8        2..16    0.5    1..8 -         switched leg cascodes
-XKR, XKP   nfet_01v8, lvt   8, 11    4, 2   16/1 -         sink reference, 16 units, fed by XKP
-XKB, XK0.. nfet_01v8        4, 0.5.. 4      8,1.. -        cancellation sinks, 8 and 1..8 units
-MVC, NVC   pfet_01v8, nfet  1, 2     1, 2   1    1 IREF    cascode bias VC
-RS         res_high_po      0.35     21.05  -    IREF      reference resistor, about 21.9 kohm
-=========  ===============  =======  =====  ===  ========  ====================================
+==============  ===================  ===========  ======  =========  ========  ======================================
+Device          Type                 W (um)       L (um)  nf         Current   Role
+==============  ===================  ===========  ======  =========  ========  ======================================
+XB              nfet_01v8_lvt        314.8        0.5     40         30 IREF   booster, gm/ID 22.6 at tt
+XL, XLR         pfet_01v8_lvt        70.5, 2.3    1       9, 1       30, 1     booster load, gm/ID 8.3
+RZ              res_high_po          0.35         2.84    -          -         lead zero at X, about 3.8 kohm
+CZ              nfet_01v8            10           10      1          -         lead capacitor at X
+XM1             nfet_01v8_lvt        81.4         0.35    11         13 IREF   common gate, gm/ID 22.6 at tt
+XMB             nfet_01v8            26           2       13         13 IREF   sink at IN
+XBL, XBR        pfet_01v8_lvt        197.8, 24.7  2       25, 4      8, 1      bleed into D1 and its reference
+XPI, XCI        lvt, pfet_01v8       32           0.5     16         5 IREF    mirror input and its cascode
+XPB, XCB        lvt, pfet_01v8       16           0.5     8          2.5 IREF  base leg, 8 units
+XP0..XP3        pfet_01v8_lvt        2 to 16      0.5     1 to 8     G 5 IREF  binary legs, 1, 2, 4, 8 units
+XC0..XC3        pfet_01v8            2 to 16      0.5     1 to 8     -         switched leg cascodes
+XKR, XKP        nfet_01v8, lvt       8, 11        4, 2    16, 1      5.5 IREF  sink reference, 16 units
+XKB, XK0..      nfet_01v8            4, 0.5 to 4  4       8, 1 to 8  -         cancellation sinks, 8 and 1 to 8 units
+MVC, NVC        pfet_01v8, nfet      1, 2         1, 2    1          1 IREF    cascode bias VC
+RS              res_high_po          0.35         21.05   -          IREF      reference resistor, about 21.9 kohm
+RN, RL, RB      res_xhigh_po         0.35         35      -          -         bias line filters, about 200 kohm
+FN, FL, FB, FK  nfet, pfet_01v8_lvt  10           10      1          -         bias line filter capacitors
+==============  ===================  ===========  ======  =========  ========  ======================================
 
 4 Headroom at 1.35 V
 ====================

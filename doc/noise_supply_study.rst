@@ -108,22 +108,22 @@ by device, is listed in the following table (``make noise-breakdown CORNER=ss_lv
 cut (``git show 428a758:netlist/anode_preamp.spice``, run with ``-netlist``) beside it. Devices under 15 nA are
 left out of the table, not out of the totals.
 
-=======================  ===========  =================  ===========
-Revision 2 device        nA           First cut device   nA
-=======================  ===========  =================  ===========
-XB, booster              134.1        XNX, pair load     334.2
-XL, booster load         70.6         XNR, pair load     261.0
-XMB, sink at IN          46.1         XPR, pair          227.8
-XMN1, reference          42.1         XPA, pair          213.4
-XM1                      39.3         XMT, tail          57.8
-XRZ, lead resistor       35.8         XKB, cancel sink   45.1
-XKB, cancel sink         26.8         XMZ, lead zero     44.8
+=======================  ============  =================  ===========
+Revision 2 device        nA            First cut device   nA
+=======================  ============  =================  ===========
+XB, booster              134.1         XNX, pair load     334.2
+XL, booster load         70.6          XNR, pair load     261.0
+XMB, sink at IN          46.1          XPR, pair          227.8
+XMN1, reference          42.1          XPA, pair          213.4
+XM1                      39.3          XMT, tail          57.8
+XRZ, lead resistor       35.8          XKB, cancel sink   45.1
+XKB, cancel sink         26.8          XMZ, lead zero     44.8
 XPB, base leg            23.2
 XBL, bleed               21.0
-XMN2, XRS, XMP1          18.3 to 17.2
-total, inoise_total      183.5        total              539.7
-total, onoise / gain     185.1        total              710.8
-=======================  ===========  =================  ===========
+XMN2, XRS, XMP1          17.2 to 18.3
+total, inoise_total      183.5         total              539.7
+total, onoise / gain     185.1         total              710.8
+=======================  ============  =================  ===========
 
 6 Extracted block
 =================
@@ -148,7 +148,7 @@ Attempt  Stage                                                   Noise       Run
          bias lines, booster 81 uA                                            -corner ss_lv_hot -code 0 -points 200
                                                                               -netlist sim/study/unfiltered.spice``
 3        landed block, filtered bias lines, booster 107 uA at     183.5 nA    ``make noise-breakdown
-         ss_lv_hot, res_high_po reference                                      CORNER=ss_lv_hot CODE=0``
+         ss_lv_hot, res_high_po reference                                     CORNER=ss_lv_hot CODE=0``
 floor    one device with all 280 uA, everything else ideal        93.7 nA,    section 3
                                                                   124.5 nA
                                                                   (second)
