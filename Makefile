@@ -6,7 +6,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC  := $(KIT)/libs.tech/magic/sky130A.magicrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1'
 
-.PHONY: all netlist benches layout tables tables-update network-noise size predict headroom noise-breakdown test signoff clean
+.PHONY: all netlist benches layout tables tables-update network-noise size predict headroom noise-breakdown venv characterise datasheet test signoff clean
 
 all: signoff
 
@@ -81,6 +81,24 @@ headroom:
 
 noise-breakdown:
 	tclsh sim/noise_breakdown.tcl -corner $(CORNER) -code $(CODE) -points 200
+
+# ------------------------------------------------------------------------------
+# Characterisation and datasheet
+# ------------------------------------------------------------------------------
+VENV := build/venv
+
+venv: $(VENV)/bin/cace
+
+$(VENV)/bin/cace:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q cace==2.13.0 matplotlib
+
+characterise: netlist benches venv
+	@mkdir -p $(HOME)/.xschem
+	tclsh runner/characterise.tcl
+
+datasheet: venv
+	tclsh views/datasheet.tcl
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

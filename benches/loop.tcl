@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# loop.tcl   regulation loop phase margin by Tian's two injections
+# loop.tcl   loop and mismatch benches with the Tian probe
 # ==============================================================================
 package require Tcl 8.6
 
@@ -174,15 +174,109 @@ proc loop::with_probe {cards} {
 }
 
 # ------------------------------------------------------------------------------
+# Figures of the mc bench
+# ------------------------------------------------------------------------------
+
+# The limit_* parameters that the bench generator wrote from the limits file
+proc loop::deck_limits {text names} {
+    set limits {}
+    foreach name $names {
+        if {![regexp -line "^\\.param\\s+limit_$name\\s*=\\s*(\\S+)\\s*$" $text -> value]
+                || ![string is double -strict $value]} {
+            error "the mc deck sets no number for limit_$name"
+        }
+        dict set limits $name $value
+    }
+    return $limits
+}
+
+# Lines NAME = VALUE of a log, counted against what the bench must print
+proc loop::printed {text counts source} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^([A-Za-z_]\w*) = (\S+)\s*$} $line -> name value]} {
+            dict lappend found $name $value
+        }
+    }
+    dict for {name count} $counts {
+        set values [expr {[dict exists $found $name] ? [dict get $found $name] : {}}]
+        if {[llength $values] != $count} {
+            error "ngspice printed $name [llength $values] times, not $count (see $source)"
+        }
+    }
+    return $found
+}
+
+# A number that comparisons can judge: nan and inf are not.
+proc loop::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && $value > -Inf && $value < Inf}
+}
+
+# ok is 1 only when every value is a number within its row's limits. A failed
+# measure counts as a miss, never as a pass.
+proc loop::mc_ok {values limits} {
+    set rules {
+        zin_ohm {zin_max {} }
+        bw_mhz  {{} bw_min}
+        dnl_lsb {dnl_max dnl_min}
+    }
+    foreach {name rule} $rules {
+        lassign $rule upper lower
+        if {![dict exists $values $name] || ![llength [dict get $values $name]]} {
+            error "no $name values to judge"
+        }
+        foreach value [dict get $values $name] {
+            if {![finite $value]} {
+                return 0
+            }
+            if {$upper ne "" && $value > [dict get $limits $upper]} {
+                return 0
+            }
+            if {$lower ne "" && $value < [dict get $limits $lower]} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Greatest zin, least bw and the dnl farthest from 0, for the report
+proc loop::mc_extremes {values} {
+    set result {}
+    foreach {name figure pick} {zin_ohm zin_worst_ohm greatest bw_mhz bw_least_mhz least dnl_lsb dnl_worst_lsb farthest} {
+        set best failed
+        foreach value [dict get $values $name] {
+            if {![finite $value]} {
+                set best failed
+                break
+            }
+            if {$best eq "failed"
+                    || ($pick eq "greatest" && $value > $best)
+                    || ($pick eq "least" && $value < $best)
+                    || ($pick eq "farthest" && abs($value) > abs($best))} {
+                set best $value
+            }
+        }
+        lappend result $figure $best
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
-# signoff starts this from the project root once per corner and sample.
-proc loop::main {} {
+# signoff starts this from the project root once per corner and sample, with
+# the bench's name as the argument (loop when there is none).
+proc loop::main {arguments} {
     variable root
     variable codes
     variable levels
     variable fatal
 
+    set bench [expr {[llength $arguments] ? [lindex $arguments 0] : "loop"}]
+    if {[llength $arguments] > 1 || $bench ni {loop mc}} {
+        error "usage: loop.tcl ?loop|mc?"
+    }
     set header  [setting SIGNOFF_HEADER]
     set netlist [setting SIGNOFF_NETLIST]
     set folder  [setting SIGNOFF_DIR]
@@ -192,21 +286,27 @@ proc loop::main {} {
     lassign [with_probe [cards [slurp $netlist]]] cells device gate
 
     # The bench's title and .end give way to this deck's.
-    set bench [lrange [split [slurp [file join $root benches loop.spice]] \n] 1 end]
-    set bench [lsearch -all -inline -not -regexp $bench {(?i)^\s*\.end\s*$}]
-    set deck [file join $folder loop_tian.spice]
+    set source [slurp [file join $root benches $bench.spice]]
+    set body [lrange [split $source \n] 1 end]
+    set body [lsearch -all -inline -not -regexp $body {(?i)^\s*\.end\s*$}]
+    set deck [file join $folder ${bench}_tian.spice]
     set channel [open $deck w]
-    puts $channel "* loop bench, Tian probe between $gate and the gate of $device"
+    puts $channel "* $bench bench, Tian probe between $gate and the gate of $device"
     puts $channel ".include \"$header\""
     puts $channel ".option wnflag=1"
     puts $channel [join $cells \n]
-    puts $channel [join $bench \n]
+    puts $channel [join $body \n]
     puts $channel ".end"
     close $channel
 
-    # Line buffering keeps ngspice's notes on stderr out of the printed figures.
-    set log [file join $folder loop_tian.log]
+    # Line buffering keeps ngspice's notes on stderr out of the printed
+    # figures. ngspice writes its model check files into the folder it runs in.
+    set log [file normalize [file join $folder ${bench}_tian.log]]
+    set deck [file normalize $deck]
+    set here [pwd]
+    cd $folder
     set status [catch {exec stdbuf -oL ngspice -b $deck > $log 2>@1} message]
+    cd $here
     set text [slurp $log]
     foreach line [split $text \n] {
         if {[regexp $fatal $line]} {
@@ -217,27 +317,47 @@ proc loop::main {} {
         error "ngspice exited with an error ($message), see $log"
     }
 
-    set margins [regexp -all -inline -line {^pm_deg = (\S+)\s*$} $text]
-    set margins [lmap {line value} $margins {set value}]
-    set expected [expr {$codes * [llength $levels]}]
-    if {[llength $margins] != $expected} {
-        error "ngspice printed [llength $margins] phase margins, not $expected (see $log)"
+    if {$bench eq "loop"} {
+        set counts [list pm_deg [expr {$codes * [llength $levels]}]]
+    } else {
+        set counts [list zin_ohm $codes bw_mhz $codes dnl_lsb [expr {$codes - 1}] pm_deg 2 repeat_gain_diff_ppm 1]
     }
+    set values [printed $text $counts $log]
     set index 0
-    foreach value $margins {
+    foreach value [dict get $values pm_deg] {
         if {![string is double -strict $value]} {
-            set code [expr {$index % $codes}]
-            set level [lindex $levels [expr {$index / $codes}]]
+            if {$bench eq "loop"} {
+                set code [expr {$index % $codes}]
+                set level [lindex $levels [expr {$index / $codes}]]
+            } else {
+                set code [lindex {0 15} $index]
+                set level "at rest"
+            }
             error "code $code $level: the loop gain does not fall through 0 dB between 10 kHz and 2 GHz, or its phase there is above 0 deg (see $log)"
         }
         incr index
     }
-    foreach value $margins {
+
+    if {$bench eq "mc"} {
+        set limits [deck_limits $source {zin_max bw_min dnl_min dnl_max}]
+        puts "ok = [mc_ok $values $limits]"
+        foreach {name value} [mc_extremes $values] {
+            puts "$name = $value"
+        }
+        set drift [lindex [dict get $values repeat_gain_diff_ppm] 0]
+        if {![string is double -strict $drift]} {
+            error "the repeated code gave no gain (see $log)"
+        }
+        puts "repeat_gain_diff_ppm = $drift"
+    }
+    foreach value [dict get $values pm_deg] {
         puts "pm_deg = $value"
     }
 }
 
-if {[catch {loop::main} message]} {
-    puts stderr "loop.tcl: $message"
-    exit 1
+if {[info script] eq $::argv0} {
+    if {[catch {loop::main $::argv} message]} {
+        puts stderr "loop.tcl: $message"
+        exit 1
+    }
 }

@@ -7,9 +7,18 @@ package require yaml
 
 namespace eval make_benches {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
-    variable benches {zin ac gain noise idd loop startup pulse}
-    variable cell    anode_preamp
-    variable ports   8
+    variable benches   {zin ac gain noise idd loop startup pulse psrr mc position}
+    variable cell      anode_preamp
+    variable ports     8
+    variable instances {position 8}
+    variable limits    [file join signoff anode_preamp.limits.toml]
+
+    # CACE's reserved names, and the conditions that signoff sets in its own
+    # header instead
+    variable cace_only {
+        filename simpath root templates DUT_name DUT_path include_DUT netlist_source
+        jobs N PDK_ROOT PDK random corner temperature
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -32,6 +41,59 @@ proc make_benches::defaults {path} {
         if {[dict exists $condition typical] && [string trim [dict get $condition typical]] ne ""} {
             dict set found $name [string trim [dict get $condition typical]]
         }
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------------------
+# Limits of the specification
+# ------------------------------------------------------------------------------
+
+# Each min and max of a [[spec]] row becomes the default limit_ROW_min or
+# limit_ROW_max, so a bench that judges a row reads the locked figure.
+proc make_benches::limits {path} {
+    if {[catch {open $path} channel]} {
+        error "cannot read the limits file $path"
+    }
+    set text [read $channel]
+    close $channel
+    set found {}
+    set table ""
+    set row ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*(#.*)?$} $line]} {
+            continue
+        }
+        if {[regexp {^\s*\[} $line]} {
+            if {![regexp {^\s*\[\[?\s*(\w+)\s*\]\]?\s*(#.*)?$} $line -> table]} {
+                error "unparsed line $number of $path: [string trim $line]"
+            }
+            set row ""
+            continue
+        }
+        set value {"[^"]*"|\[[^\]]*\]|[-+.\w]+}
+        if {![regexp "^\\s*(\\w+)\\s*=\\s*($value)\\s*(#.*)?\$" $line -> key word]} {
+            error "unparsed line $number of $path: [string trim $line]"
+        }
+        if {$table ne "spec"} {
+            continue
+        }
+        if {$key eq "name"} {
+            set row [string trim $word \"]
+        } elseif {$key in {min max}} {
+            if {$row eq ""} {
+                error "line $number of $path sets $key ahead of the row's name"
+            }
+            if {![string is double -strict $word]} {
+                error "line $number of $path: $key = $word is not a number"
+            }
+            dict set found limit_${row}_$key $word
+        }
+    }
+    if {![dict size $found]} {
+        error "the limits file $path sets no min or max"
     }
     return $found
 }
@@ -111,6 +173,35 @@ proc make_benches::strip_cells {text} {
     return [join $kept \n]
 }
 
+# Drops every line that holds a placeholder that CACE alone fills. xschem
+# writes a code block as a blank line, its text and a blank line, so a run of
+# such lines with a blank line on each side was a block of its own and takes
+# one blank line on each side with it.
+proc make_benches::strip_cace {text} {
+    variable cace_only
+    set pattern "CACE\\{([join $cace_only |])\\}"
+    set lines [split $text \n]
+    set count [llength $lines]
+    set kept {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {![regexp $pattern [lindex $lines $index]]} {
+            lappend kept [lindex $lines $index]
+            continue
+        }
+        set last $index
+        while {$last + 1 < $count && [regexp $pattern [lindex $lines $last+1]]} {
+            incr last
+        }
+        if {[llength $kept] && [string trim [lindex $kept end]] eq ""
+                && $last + 1 < $count && [string trim [lindex $lines $last+1]] eq ""} {
+            set kept [lrange $kept 0 end-1]
+            incr last
+        }
+        set index $last
+    }
+    return [join $kept \n]
+}
+
 # CACE{name} becomes {name} in a plain field and name inside a brace expression,
 # so that {CACE{vdd}*2} reads {vdd*2}.
 proc make_benches::placeholders {text defaultsVar usedVar} {
@@ -158,7 +249,9 @@ proc make_benches::placeholders {text defaultsVar usedVar} {
 proc make_benches::check_deck {name text} {
     variable cell
     variable ports
-    set instances 0
+    variable instances
+    set expected [expr {[dict exists $instances $name] ? [dict get $instances $name] : 1}]
+    set count 0
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
@@ -169,11 +262,11 @@ proc make_benches::check_deck {name text} {
             if {[llength $words] != $ports + 2} {
                 error "the $name deck connects $cell with [expr {[llength $words] - 2}] nodes, not $ports: $line"
             }
-            incr instances
+            incr count
         }
     }
-    if {$instances != 1} {
-        error "the $name deck holds $instances instances of $cell, not 1"
+    if {$count != $expected} {
+        error "the $name deck holds $count instances of $cell, not $expected"
     }
 }
 
@@ -186,6 +279,9 @@ proc make_benches::deck {name text defaults used} {
         "* $name testbench of anode_preamp" \
         "* Generated by cace/make_benches.tcl from cace/templates/$name.sch. Edit the template, not this file." \
         "* Placeholder defaults from cace/anode_preamp.yaml. vdd comes from the corner."]
+    if {[llength [lsearch -all -glob $used limit_*]]} {
+        lappend lines "* The limit_* values are the rows' limits in signoff/anode_preamp.limits.toml."
+    }
     foreach placeholder $used {
         if {$placeholder ne "vdd"} {
             lappend lines [format ".param %-12s = %s" $placeholder [dict get $defaults $placeholder]]
@@ -200,11 +296,19 @@ proc make_benches::deck {name text defaults used} {
 proc make_benches::build {name folder defaults} {
     variable root
     set template [file join $root cace templates $name.sch]
-    set text [strip_cells [netlist $template $folder $name]]
+    set text [strip_cace [strip_cells [netlist $template $folder $name]]]
     set used {}
     set text [placeholders $text defaults used]
     check_deck $name $text
     return [deck $name $text $defaults $used]
+}
+
+# Datasheet defaults and the limits of the specification
+proc make_benches::conditions {} {
+    variable root
+    variable limits
+    set defaults [defaults [file join $root cace anode_preamp.yaml]]
+    return [dict merge [limits [file join $root $limits]] $defaults]
 }
 
 proc make_benches::main {names} {
@@ -214,7 +318,7 @@ proc make_benches::main {names} {
         set names $benches
     }
     prepare_home
-    set defaults [defaults [file join $root cace anode_preamp.yaml]]
+    set defaults [conditions]
     set folder [file join $root build benches]
     file mkdir $folder [file join $root benches]
 

@@ -17,6 +17,9 @@ namespace eval run_bench {
         startup {settled 2}
         loop    {pm_deg 32}
         pulse   {peak_gain_err_pct 16 delay_ns 16 delay_spread_ns 1}
+        psrr    {psrr_db 16}
+        mc      {ok 1 pm_deg 2 zin_worst_ohm 1 bw_least_mhz 1 dnl_worst_lsb 1 repeat_gain_diff_ppm 1}
+        position {err_pct_pitch 8 centroid_err_pct_pitch 1 headroom_mv 1}
     }
 
     # lines of an ngspice log that void the run
@@ -54,7 +57,7 @@ proc run_bench::folder {bench} {
 
 # Models, finger binning, temperature, supply and the caller's parameters, as
 # signoff's header.
-proc run_bench::header {kit params} {
+proc run_bench::header {kit params {seed {}}} {
     set lines {}
     if {$kit ne "none"} {
         if {![info exists ::env(PDK_ROOT)]} {
@@ -67,6 +70,9 @@ proc run_bench::header {kit params} {
         lappend lines ".lib $library $kit"
     }
     lappend lines ".option wnflag=1" ".temp 27" ".param vdd=1.5"
+    if {$seed ne ""} {
+        lappend lines ".option seed=$seed"
+    }
     dict for {name value} $params {
         lappend lines ".param $name=$value"
     }
@@ -105,12 +111,12 @@ proc run_bench::values {bench text source} {
 # Runs
 # ------------------------------------------------------------------------------
 
-# run BENCH DUT ?-kit tt|none? ?-params {name value ...}? ?-deck PATH?
+# run BENCH DUT ?-kit tt|ss_mm|none? ?-params {name value ...}? ?-seed N? ?-deck PATH?
 # Returns {figure {value ...}}; a failed measure stays in as the word failed.
 proc run_bench::run {bench dut args} {
     variable root
     variable figures
-    set options [dict merge [list -kit tt -params {} -deck [file join $root benches $bench.spice]] $args]
+    set options [dict merge [list -kit tt -params {} -seed {} -deck [file join $root benches $bench.spice]] $args]
     if {![dict exists $figures $bench]} {
         error "unknown bench $bench"
     }
@@ -118,16 +124,16 @@ proc run_bench::run {bench dut args} {
         error "missing DUT netlist $dut"
     }
     set deck [dict get $options -deck]
-    if {$bench eq "loop" && [dict exists $args -deck]} {
-        error "the loop bench reads benches/loop.spice itself, so it takes no -deck"
+    if {$bench in {loop mc} && [dict exists $args -deck]} {
+        error "the $bench bench reads benches/$bench.spice itself, so it takes no -deck"
     }
     if {![file isfile $deck]} {
         error "missing deck $deck"
     }
     set folder [folder $bench]
-    set header [header [dict get $options -kit] [dict get $options -params]]
-    if {$bench eq "loop"} {
-        return [run_loop $folder $header $dut]
+    set header [header [dict get $options -kit] [dict get $options -params] [dict get $options -seed]]
+    if {$bench in {loop mc}} {
+        return [run_loop $bench $folder $header $dut]
     }
 
     # The deck's title and .end give way to the stand-alone ones.
@@ -147,9 +153,9 @@ proc run_bench::run {bench dut args} {
     return [values $bench $output $log]
 }
 
-# The loop bench is a command, so it runs as signoff runs it, with the
-# header and the cell netlist named in the environment.
-proc run_bench::run_loop {folder header dut} {
+# The loop and mc benches are commands, so they run as signoff runs them,
+# with the header and the cell netlist named in the environment.
+proc run_bench::run_loop {bench folder header dut} {
     variable root
     spit [file join $folder header.spice] $header
     file copy -force $dut [file join $folder cells.spice]
@@ -161,13 +167,13 @@ proc run_bench::run_loop {folder header dut} {
     set ::env(SPICE_USERINIT_DIR) $folder
     set log [file join $folder command.log]
     set status [catch {
-        exec [info nameofexecutable] [file join $root benches loop.tcl] > $log 2>@1
+        exec [info nameofexecutable] [file join $root benches loop.tcl] $bench > $log 2>@1
     } message]
     set output [slurp $log]
     if {$status} {
-        error "loop: benches/loop.tcl failed: [string trim $output]"
+        error "$bench: benches/loop.tcl failed: [string trim $output]"
     }
-    return [values loop $output $log]
+    return [values $bench $output $log]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -82,10 +82,20 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 .control
 set num_threads=1
 
+* The code moves by alter on the pin sources, which keeps the parsed
+* circuit: a reset would read the extracted netlist again for every code.
+let supply = @vdd[dc]
+
 let k = 0
 while k < 16
-  alterparam code = $&k
-  reset
+  let level = supply*(k - 2*floor(k/2))
+  alter vg0 dc = $&level
+  let level = supply*(floor(k/2) - 2*floor(k/4))
+  alter vg1 dc = $&level
+  let level = supply*(floor(k/4) - 2*floor(k/8))
+  alter vg2 dc = $&level
+  let level = supply*(floor(k/8) - 2*floor(k/16))
+  alter vg3 dc = $&level
   ac dec 50 1k 1g
   let freq = real(frequency)
   let rel = db(i(vsense)/i(vin))
@@ -106,12 +116,19 @@ while k < 16
     let j = j + 1
   end
   echo bw_mhz = $bandwidth
+  echo $bandwidth >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 
 * rel[0] is 0, so the peak is never below 0 dB
   let peak = vecmax(rel)
   echo peaking_db = $&peak
+  echo \\\"\\\\\\\"\\\\\\\"\\\" $&peak >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   destroy all
   let k = k + 1
 end
 .endc
 "}
+C {devices/code_shown.sym} -640 -400 0 0 {name=cace only_toplevel=false value="* Result lines mark an empty column of CACE\{filename\}_CACE\{N\}.data with escaped quotes, as echo drops bare ones.
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.include CACE\{root\}/sim/nodeset.spice
+.temp CACE\{temperature\}"}

@@ -82,13 +82,23 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 .control
 set num_threads=1
 
+* The code moves by alter on the pin sources, which keeps the parsed
+* circuit: a reset would read the extracted netlist again for every code.
+let supply = @vdd[dc]
+
 * the gains live in the const plot, which destroy all keeps
 setplot const
 let gains = vector(16)
 let k = 0
 while k < 16
-  alterparam code = $&k
-  reset
+  let level = supply*(k - 2*floor(k/2))
+  alter vg0 dc = $&level
+  let level = supply*(floor(k/2) - 2*floor(k/4))
+  alter vg1 dc = $&level
+  let level = supply*(floor(k/4) - 2*floor(k/8))
+  alter vg2 dc = $&level
+  let level = supply*(floor(k/8) - 2*floor(k/16))
+  alter vg3 dc = $&level
   dc iin -1u 1u 1u
   let iout = i(vsense)
   let iin = i(vin)
@@ -107,17 +117,25 @@ while k < 16
     set step = $&dnl
   end
   echo dnl_lsb = $step
+  echo $step >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   let k = k + 1
 end
 
 let ratio = lsb/0.0625
 echo lsb_ratio = $&ratio
+echo \\\"\\\\\\\"\\\\\\\"\\\" $&ratio >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 
 let k = 0
 while k < 16
   let deviation = 100*(gains[k]/((8 + k)/16) - 1)
   echo gain_err_pct = $&deviation
+  echo \\\"\\\\\\\"\\\\\\\"\\\" \\\"\\\\\\\"\\\\\\\"\\\" $&deviation >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   let k = k + 1
 end
 .endc
 "}
+C {devices/code_shown.sym} -640 -400 0 0 {name=cace only_toplevel=false value="* Result lines mark an empty column of CACE\{filename\}_CACE\{N\}.data with escaped quotes, as echo drops bare ones.
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.include CACE\{root\}/sim/nodeset.spice
+.temp CACE\{temperature\}"}

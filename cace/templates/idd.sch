@@ -82,18 +82,35 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 .control
 set num_threads=1
 
+* The code moves by alter on the pin sources, which keeps the parsed
+* circuit: a reset would read the extracted netlist again for every code.
+let supply = @vdd[dc]
+
 let k = 0
 while k < 16
-  alterparam code = $&k
-  reset
+  let level = supply*(k - 2*floor(k/2))
+  alter vg0 dc = $&level
+  let level = supply*(floor(k/2) - 2*floor(k/4))
+  alter vg1 dc = $&level
+  let level = supply*(floor(k/4) - 2*floor(k/8))
+  alter vg2 dc = $&level
+  let level = supply*(floor(k/8) - 2*floor(k/16))
+  alter vg3 dc = $&level
   op
   let idd = -i(vdd)*1e6
   echo idd_ua = $&idd
+  echo $&idd >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   * current sourced into the network node at rest, which eight channels share
   let iout_q = i(vsense)*1e6
   echo iout_q_ua = $&iout_q
+  echo \\\"\\\\\\\"\\\\\\\"\\\" $&iout_q >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   destroy all
   let k = k + 1
 end
 .endc
 "}
+C {devices/code_shown.sym} -640 -400 0 0 {name=cace only_toplevel=false value="* Result lines mark an empty column of CACE\{filename\}_CACE\{N\}.data with escaped quotes, as echo drops bare ones.
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.include CACE\{root\}/sim/nodeset.spice
+.temp CACE\{temperature\}"}

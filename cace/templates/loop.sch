@@ -85,26 +85,38 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 .control
 set num_threads=1
 
+* The code moves by alter on the pin sources, which keeps the parsed
+* circuit: a reset would read the extracted netlist again for every code.
+let supply = @vdd[dc]
+
 * Tian, Visvanathan, Hantgan and Kundert, Striving for small-signal stability.
 * Run 1 drives the series source Vtian (tian_y minus tian_x), run 2 the
 * shunt source Itian into tian_x. benches/loop.tcl places both in the cell.
 * Every code runs at rest and then with the anode's peak current sunk as DC.
 let pass = 0
 while pass < 2
+  if pass = 1
+    alterparam at_peak = 1
+    reset
+  end
   let k = 0
   while k < 16
-    alterparam at_peak = $&pass
-    alterparam code = $&k
-    alterparam tian_v = 1
-    alterparam tian_i = 0
-    reset
+    let level = supply*(k - 2*floor(k/2))
+    alter vg0 dc = $&level
+    let level = supply*(floor(k/2) - 2*floor(k/4))
+    alter vg1 dc = $&level
+    let level = supply*(floor(k/4) - 2*floor(k/8))
+    alter vg2 dc = $&level
+    let level = supply*(floor(k/8) - 2*floor(k/16))
+    alter vg3 dc = $&level
+    alter @v.x1.vtian[acmag] = 1
+    alter @i.x1.itian[acmag] = 0
     ac dec 40 10k 2g
     let vx = v(x1.tian_x)
     let vy = v(x1.tian_y)
     set voltage = $curplot
-    alterparam tian_v = 0
-    alterparam tian_i = 1
-    reset
+    alter @v.x1.vtian[acmag] = 0
+    alter @i.x1.itian[acmag] = 1
     ac dec 40 10k 2g
     let vx = \{$voltage\}.vx
     let vy = \{$voltage\}.vy

@@ -82,19 +82,31 @@ N 1140 30 1140 50 {lab=GND}
 C {devices/gnd.sym} 1140 50 0 0 {name=l10 lab=GND}
 C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value="
 * Bin each device on its finger width W/nf, as in the extracted netlist.
-.option wnflag=1
+* ngspice runs .noise on its sparse solver only, so this deck leaves KLU.
+.option wnflag=1 sparse
 .param code = 0
 .control
 set num_threads=1
 
+* The code moves by alter on the pin sources, which keeps the parsed
+* circuit: a reset would read the extracted netlist again for every code.
+let supply = @vdd[dc]
+
 let k = 0
 while k < 16
-  alterparam code = $&k
-  reset
+  let level = supply*(k - 2*floor(k/2))
+  alter vg0 dc = $&level
+  let level = supply*(floor(k/2) - 2*floor(k/4))
+  alter vg1 dc = $&level
+  let level = supply*(floor(k/4) - 2*floor(k/8))
+  alter vg2 dc = $&level
+  let level = supply*(floor(k/8) - 2*floor(k/16))
+  alter vg3 dc = $&level
   noise v(nout) iin dec 50 1k 100meg
   let line1 = inoise_total*1e9
   let outnoise = onoise_total
   echo in_rms_na = $&line1
+  echo $&line1 >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   set totals = $curplot
 
 * output noise over the 1 kHz gain
@@ -102,8 +114,13 @@ while k < 16
   let gain = mag(i(vsense)/i(vin))
   let line2 = \{$totals\}.outnoise/gain*1e9
   echo in_rms_na = $&line2
+  echo $&line2 >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   destroy all
   let k = k + 1
 end
 .endc
 "}
+C {devices/code_shown.sym} -640 -400 0 0 {name=cace only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.include CACE\{root\}/sim/nodeset.spice
+.temp CACE\{temperature\}"}

@@ -87,14 +87,24 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 .control
 set num_threads=1
 
+* The code moves by alter on the pin sources, which keeps the parsed
+* circuit: a reset would read the extracted netlist again for every code.
+let supply = @vdd[dc]
+
 * the delays live in the const plot, which destroy all keeps
 setplot const
 let delays = vector(16)
 let lost = 0
 let k = 0
 while k < 16
-  alterparam code = $&k
-  reset
+  let level = supply*(k - 2*floor(k/2))
+  alter vg0 dc = $&level
+  let level = supply*(floor(k/2) - 2*floor(k/4))
+  alter vg1 dc = $&level
+  let level = supply*(floor(k/4) - 2*floor(k/8))
+  alter vg2 dc = $&level
+  let level = supply*(floor(k/8) - 2*floor(k/16))
+  alter vg3 dc = $&level
   tran 0.5n 120n
   let t = time
   let n = length(t)
@@ -171,7 +181,9 @@ while k < 16
     let lost = lost + 1
   end
   echo peak_gain_err_pct = $error
+  echo $error >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   echo delay_ns = $delay
+  echo \\\"\\\\\\\"\\\\\\\"\\\" $delay >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   destroy all
   let k = k + 1
 end
@@ -183,5 +195,11 @@ if lost = 0
   set spread = $&width
 end
 echo delay_spread_ns = $spread
+echo \\\"\\\\\\\"\\\\\\\"\\\" \\\"\\\\\\\"\\\\\\\"\\\" $spread >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
+C {devices/code_shown.sym} -640 -400 0 0 {name=cace only_toplevel=false value="* Result lines mark an empty column of CACE\{filename\}_CACE\{N\}.data with escaped quotes, as echo drops bare ones.
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.include CACE\{root\}/sim/nodeset.spice
+.temp CACE\{temperature\}"}

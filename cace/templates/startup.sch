@@ -120,8 +120,13 @@ while pass < 3
     let settled = 1
   end
   echo settled = $&settled
+  echo $&settled >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   destroy all
   let pass = pass + 1
 end
 .endc
 "}
+C {devices/code_shown.sym} -640 -400 0 0 {name=cace only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.include CACE\{root\}/sim/nodeset.spice
+.temp CACE\{temperature\}"}

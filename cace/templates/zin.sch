@@ -78,18 +78,32 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 .control
 set num_threads=1
 
+* The code moves by alter on the pin sources, which keeps the parsed
+* circuit: a reset would read the extracted netlist again for every code.
+let supply = @vdd[dc]
+
 * impedance at 10 MHz, every code, at rest and then with the anode's peak
 * current sunk as DC
 let pass = 0
 while pass < 2
+  if pass = 1
+    alterparam at_peak = 1
+    reset
+  end
   let k = 0
   while k < 16
-    alterparam at_peak = $&pass
-    alterparam code = $&k
-    reset
+    let level = supply*(k - 2*floor(k/2))
+    alter vg0 dc = $&level
+    let level = supply*(floor(k/2) - 2*floor(k/4))
+    alter vg1 dc = $&level
+    let level = supply*(floor(k/4) - 2*floor(k/8))
+    alter vg2 dc = $&level
+    let level = supply*(floor(k/8) - 2*floor(k/16))
+    alter vg3 dc = $&level
     ac lin 1 10meg 10meg
     let zin = mag(v(in)/i(vin))
     echo zin_ohm = $&zin
+    echo $&zin >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
     destroy all
     let k = k + 1
   end
@@ -97,3 +111,7 @@ while pass < 2
 end
 .endc
 "}
+C {devices/code_shown.sym} -640 -400 0 0 {name=cace only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.include CACE\{root\}/sim/nodeset.spice
+.temp CACE\{temperature\}"}

@@ -1,0 +1,3 @@
+# garbled row of a limits file
+[[spec]]
+max : 50

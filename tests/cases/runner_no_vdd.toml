@@ -1,0 +1,7 @@
+# ==============================================================================
+# runner_no_vdd.toml   a corner without its supply
+# ==============================================================================
+[[corner]]
+name    = "tt"
+process = "tt"
+temp    = 27

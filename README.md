@@ -34,6 +34,14 @@ Two design probes run on the schematic at one corner (`CORNER`, default tt).
 | `make headroom CORNER=NAME`      | each device's VDS against VDSAT from the tables, at rest and at the 20 uA peak |
 | `make noise-breakdown CORNER=NAME CODE=N` | each device's integrated input-referred noise, sorted              |
 
+Characterisation and the datasheet run outside CI, listed in the following table.
+
+| command             | does                                                                                    |
+|---------------------|-----------------------------------------------------------------------------------------|
+| `make venv`         | installs CACE 2.13.0 and matplotlib from PyPI into `build/venv` (needs python3 with venv) |
+| `make characterise` | runs CACE on `cace/anode_preamp.yaml`; every bench that CACE gives no figures for runs through `runner/run.tcl` with plain ngspice at the five corners. Writes `doc/characterisation.rst`, which names the runner of each bench and quotes CACE's summary or its error |
+| `make datasheet`    | writes `doc/anode_preamp_datasheet.rst` and its plots in `doc/plots/` from the last sign-off run's `spec/values.csv` and the characterisation figures |
+
 The tool is described in `doc/sizing_tool.rst`.
 
 ## 2 Tools
@@ -64,9 +72,11 @@ The folders are listed in the following table.
 | `xschem/`   | block schematic and symbol                                             |
 | `netlist/`  | LVS netlist written by `make netlist` (generated, committed)            |
 | `cace/`     | testbench templates with CACE placeholders and the bench generator     |
-| `benches/`  | ngspice decks written by `make benches` (generated, committed)         |
+| `benches/`  | ngspice decks written by `make benches` (generated, committed), and `loop.tcl`, which places the Tian probe for the loop and mc benches |
+| `runner/`   | the plain-ngspice runner that stands in for CACE, and the characterisation report |
+| `views/`    | datasheet generator and its plot decks                                  |
 | `sim/`      | design probes that are not specification benches, and the study's decks (`sim/study/`) |
 | `layout/`   | Magic Tcl layout generator                                              |
 | `signoff/`  | sign-off configuration, locked limits and `pending`                     |
-| `doc/`      | design notes and the design review table                                |
+| `doc/`      | design notes, the design review table, the generated datasheet and characterisation report |
 | `tests/`    | tcltest suites, `cases/` written here, `fixtures/` taken from elsewhere |
