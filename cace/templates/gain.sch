@@ -86,9 +86,23 @@ set num_threads=1
 * circuit: a reset would read the extracted netlist again for every code.
 let supply = @vdd[dc]
 
-* the gains live in the const plot, which destroy all keeps
+* Each gain is the chord between two operating points, at +1 uA and -1 uA.
+* Newton can settle this block where no chip can sit: the res_xhigh_po model
+* of the bias filters turns negative beyond about 250 V and admits solutions
+* with a filter node at megavolts, and gmin stepping reached one at code 2,
+* +1 uA, ss_lv_cold in a sign-off run on another host. Every net of the
+* schematic is checked against the rails, 0.3 V beyond each. A point off
+* them is solved again from the start: by dynamic gmin stepping without the
+* plain Newton run first, then by spice3 gmin stepping in 30 steps, then by
+* source stepping; a code with a point still off them after these four
+* attempts has no gain, and its figures print failed.
+* A net that the netlist lacks keeps the sentinel 1e9 and voids the run.
 setplot const
+let lo = -0.3
+let hi = supply + 0.3
 let gains = vector(16)
+let valid = vector(16)
+let ends = vector(4)
 let k = 0
 while k < 16
   let level = supply*(k - 2*floor(k/2))
@@ -99,37 +113,101 @@ while k < 16
   alter vg2 dc = $&level
   let level = supply*(floor(k/8) - 2*floor(k/16))
   alter vg3 dc = $&level
-  dc iin -1u 1u 1u
-  let iout = i(vsense)
-  let iin = i(vin)
-  let gains[k] = (iout[2] - iout[0])/(iin[2] - iin[0])
-  destroy all
+  let valid[k] = 1
+  let side = 0
+  foreach current 1u -1u
+    alter iin dc = $current
+    let tries = 0
+    let off = 1
+    while off > 0
+      if tries = 1
+        option noopiter
+      end
+      if tries = 2
+        option gminsteps=30
+      end
+      if tries = 3
+        option gminsteps=0
+      end
+      op
+      let off = 0
+      foreach net out x1.vbp x1.vbn x1.su x1.nrs x1.vbnf x1.x x1.vblr x1.vbl x1.xz x1.d1 x1.vbbr x1.vbb x1.vc x1.pi x1.pb x1.p0 x1.p1 x1.p2 x1.p3 x1.c0 x1.c1 x1.c2 x1.c3 x1.g0t x1.g1t x1.g2t x1.g3t x1.g0b x1.g1b x1.g2b x1.g3b x1.vk x1.kb x1.k0 x1.k1 x1.k2 x1.k3
+        let vnet = 1e9
+        let vnet = v($net)
+        if vnet > hi
+          let off = off + 1
+        end
+        if vnet < lo
+          let off = off + 1
+        end
+      end
+      let ends[2*side] = i(vsense)
+      let ends[2*side + 1] = i(vin)
+      destroy all
+      let tries = tries + 1
+      if off > 0
+        echo off the rails: code $&k at $current with $&off nets in attempt $&tries of 4
+        if tries = 4
+          let valid[k] = 0
+          let off = 0
+        end
+      end
+    end
+    option gminsteps=1
+    option noopiter=0
+    let side = side + 1
+  end
+  if valid[k] > 0
+    let gains[k] = (ends[0] - ends[2])/(ends[1] - ends[3])
+  end
   let k = k + 1
 end
 
-* no step at all leaves dnl undefined, a failed measure
-let lsb = (gains[15] - gains[0])/15
+* a code without a gain, or no step at all, leaves dnl undefined, a failed measure
+set ends_ok = 0
+set lsb_ok = 0
+if valid[0] > 0
+  if valid[15] > 0
+    set ends_ok = 1
+    let lsb = (gains[15] - gains[0])/15
+    if abs(lsb) > 0
+      set lsb_ok = 1
+    end
+  end
+end
 let k = 1
 while k < 16
   set step = failed
-  if abs(lsb) > 0
-    let dnl = (gains[k] - gains[k-1])/lsb - 1
-    set step = $&dnl
+  if $lsb_ok > 0
+    if valid[k] > 0
+      if valid[k-1] > 0
+        let dnl = (gains[k] - gains[k-1])/lsb - 1
+        set step = $&dnl
+      end
+    end
   end
   echo dnl_lsb = $step
   echo $step >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   let k = k + 1
 end
 
-let ratio = lsb/0.0625
-echo lsb_ratio = $&ratio
-echo \\\"\\\\\\\"\\\\\\\"\\\" $&ratio >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+set ratio = failed
+if $ends_ok > 0
+  let ratio = lsb/0.0625
+  set ratio = $&ratio
+end
+echo lsb_ratio = $ratio
+echo \\\"\\\\\\\"\\\\\\\"\\\" $ratio >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 
 let k = 0
 while k < 16
-  let deviation = 100*(gains[k]/((8 + k)/16) - 1)
-  echo gain_err_pct = $&deviation
-  echo \\\"\\\\\\\"\\\\\\\"\\\" \\\"\\\\\\\"\\\\\\\"\\\" $&deviation >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+  set error = failed
+  if valid[k] > 0
+    let deviation = 100*(gains[k]/((8 + k)/16) - 1)
+    set error = $&deviation
+  end
+  echo gain_err_pct = $error
+  echo \\\"\\\\\\\"\\\\\\\"\\\" \\\"\\\\\\\"\\\\\\\"\\\" $error >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   let k = k + 1
 end
 .endc
