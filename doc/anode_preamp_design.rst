@@ -143,7 +143,7 @@ area           <= 15000 um2     37187     layout      missed (stretch)
 
 Against the first cut, noise falls from 647 to 196 nA, zin at rest from 176 to 120 ohm and the worst phase
 margin rises from 33 to 44.5 deg, while bw, idd and the gain rows stay met. The rows mc_yield, mc_stability, psrr
-and position have no bench yet. zin meets its row at the ff corners and misses at tt by 1 ohm (51 ohm at rest).
+and position are in section 7. zin meets its row at the ff corners and misses at tt by 1 ohm (51 ohm at rest).
 The pulse gain exceeds the DC gain by about 11 %, where the loop's peaking lifts the response to the 10 ns rise.
 ``make predict`` at the same commit puts the tool's zin, gain and bandwidth at tt within 3.3 % of the sign-off
 figures at every code.
@@ -162,3 +162,54 @@ The block departs from the plan in the points listed below.
   (``doc/noise_supply_study.rst``, section 4).
 - The input side of the mirror keeps its low-voltage cascode. Without it the mirror's ratio fell by 14 % at tt
   in a schematic run, because PI then sees its own VSG while the legs are cascoded.
+
+7 Second bench set
+==================
+
+The psrr, mc and position benches run in sign-off on the RC-extracted block. Their figures are listed in the
+following table, from the sign-off step of ``.ci/run`` at commit 192c20c.
+
+=============  ===============  ==============================  ==========  ===============================
+Row            Limit            Worst                           Corner      State
+=============  ===============  ==============================  ==========  ===============================
+psrr           >= 40 dB         40.1 dB                         ss_lv_cold  met (stretch)
+mc_yield       >= 0.975         0 of 40 samples                 both        missed, pending (zin)
+mc_stability   >= 45 deg        45.5 deg                        ss_lv_hot   met in all 80 samples
+position       +-0.5 % pitch    +-47 %                          ff_hv_hot   missed (stretch), pending
+=============  ===============  ==============================  ==========  ===============================
+
+Every mismatch sample misses zin, as the nominal block does at both low-voltage corners, so mc_yield follows the
+zin row. Without zin, bw and dnl would pass in 36 of 40 samples at ss_lv_cold, where four samples fall below 60
+MHz (least 55.4 MHz), and in 40 of 40 at ss_lv_hot. The worst dnl of a sample is 0.41 LSB. The phase margin at
+codes 0 and 15 keeps 45.5 deg or more in every sample.
+
+The mc bench keeps one sample's mismatch by changing the code with ``alter`` on the pin sources, and it
+revisits code 0 at the end. The repeated gain agrees to 0 ppm in every sample. Cin sits ahead of the input
+sense source, so one AC sweep gives zin at 10 MHz, the bandwidth and the gain at 1 kHz, from which dnl is
+formed. The sweep has 25 points a decade, which reads a one-pole fall about 0.3 % low against the ac bench's
+50. The mc bench judges zin at rest only. The limits that ok is judged against are written into the deck by
+the bench generator from the locked limits file.
+
+The position bench finds the chain itself short of the stretch row. An ideal block on the 6.6 kohm, 60 fF chain
+already gives +-4.2 % of pitch with X taken from the peaks of the end currents, because the far end's peak
+arrives about 6 ns late on the 10 ns rise. The extracted block gives +-31 % at tt. The three-node event at code
+15 lifts the network nodes by G = 1.4375 times the plan's 0.52 V estimate, so the least headroom is -163 mV at
+ss_lv_cold.
+
+Two simulator findings came from these benches. The res_xhigh_po model of the bias filter resistors (RN, RL and
+RB) turns negative beyond about 250 V across its body and admits operating points with VBNF or VBL at kilovolts
+and beyond. Gmin stepping reached them at one code in two of the 80 samples and in the three-node position case
+at ss_lv_hot, in a sign-off run on the tree before commit 987c985. Nodesets on VBNF, VBL and VBB now steer the
+first solution. The CI sign-off run at commit 987c985 then reached VBNF at 2.7 MV at code 2, +1 uA, ss_lv_cold
+of the gain bench, which printed a gain error of -181 % and a dnl of 18 LSB there. The same deck on this
+machine returns the true solution, and reaches the false one only under ``gminsteps=30`` or ``reltol=3e-3``, so
+which solution ngspice returns depends on the host's rounding. Since commit 192c20c the gain bench solves its
+two points per code as separate operating points, checks every net of the schematic against the rails with
+0.3 V of margin, and solves a point that is off them again: by dynamic gmin stepping without the plain Newton
+run, by spice3 gmin stepping in 30 steps and by source stepping. A code with a point still off the rails
+prints failed. The other benches take the operating point that ngspice returns (pending row
+design:op:rail-check), and res_high_po filters would remove the cause at 10 nA more noise (pending row
+design:op:res-xhigh-solutions).
+
+Sign-off runs on the KLU solver, which made the benches three to five times faster with the same figures. The
+noise deck keeps the sparse solver, because ngspice runs ``.noise`` on it only.

@@ -7,7 +7,8 @@ Design review: case table
 
 Every finding of the plan's review is listed in the following table with its failing case, its severity, the
 fix taken in the block, and the test or sign-off run that covers it. A finding whose covering part is not built
-yet names its row in ``signoff/pending``. Figures are from the sign-off run at commit 4a7c6de.
+yet names its row in ``signoff/pending``. Figures are from the sign-off run at commit 4a7c6de, and those of the
+mc, psrr and position benches from the sign-off step of ``.ci/run`` at commit 192c20c.
 
 =====  ==========================================  ========  ==============================================  ==========================================
 Id     Failing case                                Severity  Fix                                             Covered by
@@ -18,8 +19,8 @@ R1     ss, 1.35 V, -40 C: a single PMOS stage      high      revision 2 drives t
                                                                                                              pending)
 R2     10 pF at IN: the loop peaks, and an AC      high      series RZ (res_high_po) and CZ at the booster   loop bench (Tian's two injections, every
        magnitude cannot tell a stable pair of                output X give a zero below the crossover;       code, both anode currents), stability row
-       poles from an unstable one                            phase margin is a binding row at rest and at    (44.5 deg, pending); mc_stability is
-                                                             the 20 uA peak                                  pending until the mc bench exists
+       poles from an unstable one                            phase margin is a binding row at rest and at    (44.5 deg, pending); mc bench, codes 0
+                                                             the 20 uA peak                                  and 15 in 80 samples (least 45.5 deg, met)
 R3     ss, 85 C, code 0: the pair's noise is 4.9   high      the noise bench prints both definitions under   noise bench, noise row (unmet, out of
        nV/sqrt(Hz), over the budget                          in_rms_na and both are judged; revision 2 has   reach, pending);
                                                              one noisy booster device                        doc/noise_supply_study.rst with its
@@ -33,15 +34,18 @@ R6     ss, -40 C: the table grid misses VDS of     medium    VDS from 0.05 V, on
        0.17 V and the corner temperatures                    temperature of the corners (15 tables), VSB 0,  just inside each edge of L, VDS, VSB, VGS,
                                                              0.3 and 0.6 V; a lookup outside the grid is an  gm/ID and ID/W), the tables rebuilt and
                                                              error that names the quantity and edge          compared in every sign-off run
-R7     samples failing at one corner each pass a   medium    limit 0.975 at each of the two corners, in the  pending (mc bench)
-       mean over both corners                                locked mc_yield row
-R8     G = 1 with 100 uA/V from VDD: the plan's    medium    not built yet (psrr bench)                      pending (psrr bench)
-       PSRR formula gave 140 dB
+R7     samples failing at one corner each pass a   medium    limit 0.975 at each of the two corners, in the  mc bench, 40 samples at each corner,
+       mean over both corners                                locked mc_yield row                             judged per corner (0 of 40 at both, zin,
+                                                                                                             pending); tests mc-1.1 to mc-2.8
+R8     G = 1 with 100 uA/V from VDD: the plan's    medium    psrr = 20 log10(abs(G) / (abs(I(OUT)/V(VDD))    test psrr-1.1 (the case gives 20 dB),
+       PSRR formula gave 140 dB                              * 1 kohm)) at 1 MHz, every code                 psrr-1.2 (just past 40 dB), psrr row
+                                                                                                             (40.1 dB at ss_lv_cold, met)
 R9     ss_lv_cold, code 8: a standard-VT gate      medium    legs switched at their cascode gates, an AC     bw row at every corner and code;
        switch of 50 to 174 kohm puts a pole at 24            ground, mirror L = 0.5 um                       delay_spread row (pulse bench, 0.05 ns)
        to 84 MHz
-R10    CI time budget undercounts runs and fault   medium    .ci/run prints the wall time of each step       the CI log
-       entries
+R10    CI time budget undercounts runs and fault   medium    .ci/run prints the wall time of each step;      the CI log (sign-off 2898 s on 2 cores
+       entries                                               sign-off runs on KLU and steps the code by      at commit 192c20c)
+                                                             alter; position at code 8 in one transient
 R11    the DOI stage summed currents, which gives  medium    not built yet (doi_sum)                         pending (doi_sum)
        the energy, not the width
 =====  ==========================================  ========  ==============================================  ==========================================
@@ -67,10 +71,9 @@ Case   Failing case                                Severity  Fix or state       
 4      300 kohm summing resistors load the chain   medium    not built yet; the rule (buffer each node       pending row of doi_sum
        and spoil the position by about 20 % of               ahead of its summing resistor, run position
        pitch                                                 with the sum stage connected) is in its row
-5      a Monte Carlo bench that re-expands the     medium    not built yet; the rule (change the code        pending row of the mc bench
-       netlist at each code draws a new chip per             without drawing new mismatch, test that a code
-       code                                                  repeated in a sample repeats its gain) is in
-                                                             its row
+5      a Monte Carlo bench that re-expands the     medium    the mc bench moves the code by alter on the     test mc-3.1 (kit mismatch, two seeds: the
+       netlist at each code draws a new chip per             pin sources and revisits code 0 at the end      repeat is within 1 ppm, the seeds differ);
+       code                                                  (repeat_gain_diff_ppm)                          0 ppm in all 80 sign-off samples
 =====  ==========================================  ========  ==============================================  ==========================================
 
 3 Findings of the revision-2 review
@@ -88,10 +91,10 @@ R12    ss, 1.35 V, -40 C: the booster load keeps   high      M1 wide at high gm/
                                                              0.126 V at the peak, at the edge of saturation  booster stack at rest and at the peak; zin
                                                                                                              and loop at rest and at 20 uA; zin row
                                                                                                              unmet at ss_lv_cold, pending
-R13    ss_lv_cold, code 15, chain of 8 nodes: a    high      VOUT_CM = 0.35 V in every bench (datasheet      every bench's output level; out_quiescent
-       spread event lifts the centre node beyond             default vout_cm), so 0.35 V + 66 mV + 0.52 V    row at every corner and code (unmet,
-       the 1.0 V output range                                stays under 1.0 V; out_quiescent is a row       pending); the three-node position case is
-                                                                                                             pending with the position bench
+R13    ss_lv_cold, code 15, chain of 8 nodes: a    high      VOUT_CM = 0.35 V in every bench (datasheet      out_quiescent row (unmet, pending); the
+       spread event lifts the centre node beyond             default vout_cm); out_quiescent is a row. The   three-node position case prints the least
+       the 1.0 V output range                                lift is G = 1.4375 times the plan's 0.52 V, so  headroom: -163 mV at ss_lv_cold, pending
+                                                             the event still leaves the range                row design:range:spread-event
 R14    ff, 1.65 V, 85 C: IN falls to about 0.35 V  medium    start-up window 0.20 to 0.70 V; MB keeps VDSAT  startup bench at every corner; headroom
        and a 0.35 to 0.70 V window reads a                   near 0.2 V against IN of 0.41 V                 bench at ff_hv_hot (MB)
        started block as failed; MB leaves

@@ -2,6 +2,7 @@
 # predict.tcl   tool prediction of gm, gain and bandwidth
 # ==============================================================================
 package require Tcl 8.6
+package require csv
 
 namespace eval predict {
     variable here [file dirname [file normalize [info script]]]
@@ -463,7 +464,12 @@ proc predict::signoff_figures {path corner} {
     }
     set found {zin {} bw {} gain_error {}}
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        # A field may be quoted, as signoff quotes "ss_lv_cold, mean of 40
+        # samples" for a statistic row.
+        if {[regexp -all {"} $line] % 2 != 0} {
+            error "$path: unparsed line $line"
+        }
+        set fields [csv::split $line]
         if {[llength $fields] != 5} {
             error "$path: unparsed line $line"
         }

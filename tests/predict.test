@@ -178,6 +178,22 @@ test predict-4.5 {an unexpected header fails} -body {
     predict::signoff_figures $path tt
 } -returnCodes error -match glob -result {*unexpected header figure,value}
 
+test predict-4.6 {a statistic row with a quoted where field is read past, at tt and at its own corner} -body {
+    set path [file join $scratch quoted.csv]
+    set lines [split [string trim [files::slurp [file join $cases predict_values.csv]]] \n]
+    set quoted {mc_yield,"ss_lv_cold, mean of 40 samples",0.0,,layout}
+    files::spit $path [join [linsert $lines 1 $quoted] \n]
+    set figures [predict::signoff_figures $path tt]
+    list [lindex [dict get $figures zin] 0] [llength [dict get $figures bw]]
+} -result {100.0 16}
+
+test predict-4.7 {a quoted field left open fails} -body {
+    set path [file join $scratch open_quote.csv]
+    set lines [split [string trim [files::slurp [file join $cases predict_values.csv]]] \n]
+    files::spit $path [join [linsert $lines 1 {mc_yield,"ss_lv_cold, mean of 40 samples,0.0,,layout}] \n]
+    predict::signoff_figures $path tt
+} -returnCodes error -match glob -result {*unparsed line mc_yield,"ss_lv_cold*}
+
 # ==============================================================================
 # netlist and operating points
 # ==============================================================================
