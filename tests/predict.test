@@ -178,7 +178,7 @@ test predict-4.5 {an unexpected header fails} -body {
     predict::signoff_figures $path tt
 } -returnCodes error -match glob -result {*unexpected header figure,value}
 
-test predict-4.6 {a statistic row with a quoted where field is read past, at tt and at its own corner} -body {
+test predict-4.6 {a statistic row with a quoted where field is read past at tt} -body {
     set path [file join $scratch quoted.csv]
     set lines [split [string trim [files::slurp [file join $cases predict_values.csv]]] \n]
     set quoted {mc_yield,"ss_lv_cold, mean of 40 samples",0.0,,layout}

@@ -96,7 +96,8 @@ let supply = @vdd[dc]
 * plain Newton run first, then by spice3 gmin stepping in 30 steps, then by
 * source stepping; a code with a point still off them after these four
 * attempts has no gain, and its figures print failed.
-* A net that the netlist lacks keeps the sentinel 1e9 and voids the run.
+* A net that the netlist lacks keeps the sentinel 1e9, off the rails, and
+* the ngspice error of the missing vector voids the run.
 setplot const
 let lo = -0.3
 let hi = supply + 0.3
