@@ -31,8 +31,8 @@ namespace eval runner {
         position {err_pct_pitch 8 centroid_err_pct_pitch 1 headroom_mv 1}
     }
 
-    # lines of an ngspice log that void the run
-    variable fatal {(?i)^\s*(error|fatal)\y|\yerror:|simulation\(s\) aborted|timestep too small|no such command|is not a valid .* line|undefined parameter|unable to open|too (few|many) parameters for subcircuit|no such vector|cannot compute|operation not supported}
+    # ngspice log lines that void a run besides spice::fatal, as .noise under KLU
+    variable fatal {operation not supported}
 
     variable models {
         models_global models_fet models_bjt models_diodes models_resistors models_capacitors
@@ -40,22 +40,20 @@ namespace eval runner {
     variable processes {tt ss ff sf fs}
 }
 
+source [file join $runner::root sim spice.tcl]
+
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
 proc runner::slurp {path} {
-    if {[catch {open $path} channel]} {
+    if {[catch {files::slurp $path} text]} {
         error "cannot read $path"
     }
-    set text [read $channel]
-    close $channel
     return $text
 }
 
 proc runner::spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    files::spit $path $text
 }
 
 proc runner::resolve {path} {
@@ -64,113 +62,19 @@ proc runner::resolve {path} {
 }
 
 # ------------------------------------------------------------------------------
-# TOML tables
-# ------------------------------------------------------------------------------
-
-# The subset of TOML that the sign-off files use: [table], [[array]] and
-# KEY = VALUE lines with strings, numbers, booleans and one-line arrays.
-# Returns {NAME KEYS ...} in file order, the top level under the name "".
-proc runner::toml {path} {
-    set text [slurp $path]
-    set tables [list "" {}]
-    set number 0
-    set word {"[^"]*"|\[[^\]]*\]|[-+.\w]+}
-    foreach line [split $text \n] {
-        incr number
-        if {[regexp {^\s*(#.*)?$} $line]} {
-            continue
-        }
-        if {[regexp {^\s*\[} $line]} {
-            if {![regexp {^\s*(\[\[?)\s*(\w+)\s*(\]\]?)\s*(#.*)?$} $line -> open name close]
-                    || [string length $open] != [string length $close]} {
-                error "unparsed line $number of $path: [string trim $line]"
-            }
-            lappend tables $name {}
-            continue
-        }
-        if {![regexp "^\\s*(\\w+)\\s*=\\s*($word)\\s*(#.*)?\$" $line -> key value]} {
-            error "unparsed line $number of $path: [string trim $line]"
-        }
-        set keys [lindex $tables end]
-        if {[dict exists $keys $key]} {
-            error "line $number of $path sets $key twice"
-        }
-        dict set keys $key [toml_value $value $path $number]
-        lset tables end $keys
-    }
-    return $tables
-}
-
-proc runner::toml_value {text path number} {
-    if {[regexp {^"([^"]*)"$} $text -> inner]} {
-        return $inner
-    }
-    if {[regexp {^\[(.*)\]$} $text -> inner]} {
-        set items {}
-        foreach item [split $inner ,] {
-            set item [string trim $item]
-            if {$item eq ""} {
-                continue
-            }
-            lappend items [toml_value $item $path $number]
-        }
-        return $items
-    }
-    if {$text in {true false} || [string is double -strict $text]} {
-        return $text
-    }
-    error "line $number of $path holds a value that cannot be read: $text"
-}
-
-# ------------------------------------------------------------------------------
 # Corners and simulator settings
 # ------------------------------------------------------------------------------
 
 # Corners of a limits file in file order, as {NAME {process P vdd V temp T res R cap C}}
+# with empty res and cap where the corner leaves them typical.
 proc runner::corners {path} {
     variable processes
     set corners {}
-    foreach {table keys} [toml $path] {
-        if {$table ne "corner"} {
-            continue
+    dict for {name corner} [spice::corners $path] {
+        if {[dict get $corner process] ni $processes} {
+            error "$path: corner $name has the process [dict get $corner process], not one of $processes"
         }
-        foreach key [dict keys $keys] {
-            if {$key ni {name process vdd temp res cap}} {
-                error "$path: a corner sets $key, which the runner cannot apply"
-            }
-        }
-        foreach key {name process vdd temp} {
-            if {![dict exists $keys $key]} {
-                error "$path: a corner has no $key"
-            }
-        }
-        set name [dict get $keys name]
-        if {[dict exists $corners $name]} {
-            error "$path: corner $name is given twice"
-        }
-        if {[dict get $keys process] ni $processes} {
-            error "$path: corner $name has the process [dict get $keys process], not one of $processes"
-        }
-        foreach key {vdd temp} {
-            if {![string is double -strict [dict get $keys $key]]} {
-                error "$path: corner $name has $key = [dict get $keys $key], not a number"
-            }
-        }
-        set res [expr {[dict exists $keys res] ? [dict get $keys res] : ""}]
-        set cap [expr {[dict exists $keys cap] ? [dict get $keys cap] : ""}]
-        if {($res eq "") != ($cap eq "")} {
-            error "$path: corner $name sets only one of res and cap"
-        }
-        foreach value [list $res $cap] {
-            if {$value ni {"" low high}} {
-                error "$path: corner $name has res or cap $value, not low or high"
-            }
-        }
-        dict set corners $name [dict create process [dict get $keys process] \
-            vdd [dict get $keys vdd] temp [dict get $keys temp] res $res cap $cap]
-    }
-    if {![dict size $corners]} {
-        error "$path holds no \[\[corner\]\]"
+        dict set corners $name [dict merge {process {} vdd {} temp {} res {} cap {}} $corner]
     }
     return $corners
 }
@@ -178,7 +82,7 @@ proc runner::corners {path} {
 # The limits file that a sign-off configuration includes, and its [spice] table
 proc runner::settings {path} {
     set found [dict create limits "" options "" include {} init {}]
-    foreach {table keys} [toml $path] {
+    foreach {table keys} [spice::toml $path] {
         if {$table eq "" && [dict exists $keys include]} {
             dict set found limits [dict get $keys include]
         }
@@ -277,10 +181,9 @@ proc runner::values {bench text source} {
     if {![dict exists $figures $bench]} {
         error "unknown bench $bench"
     }
-    foreach line [split $text \n] {
-        if {[regexp $fatal $line]} {
-            error "$bench: ngspice failed: [string trim $line] (see $source)"
-        }
+    set failure [spice::fatal_line $text $fatal]
+    if {$failure ne ""} {
+        error "$bench: ngspice failed: $failure (see $source)"
     }
     set expected [dict get $figures $bench]
     set found {}
@@ -453,13 +356,7 @@ proc runner::finish {key job text failure} {
     spit $log $text
     set bench [dict get $job bench]
     if {$failure ne ""} {
-        set first ""
-        foreach line [split $text \n] {
-            if {[regexp $fatal $line] || [regexp {^\S+\.tcl: } $line]} {
-                set first [string trim $line]
-                break
-            }
-        }
+        set first [spice::fatal_line $text "$fatal|^\\S+\\.tcl: "]
         set detail [expr {$first ne "" ? "$first (see $log)" : "$failure (see $log)"}]
         dict set results $key [dict create status error message "$bench: $detail"]
         return
@@ -479,7 +376,7 @@ proc runner::finish {key job text failure} {
 # samples runs them with mismatch at the rows' corners, seeds 1 to N.
 proc runner::plan {bench limits corners samples} {
     set rows {}
-    foreach {table keys} [toml $limits] {
+    foreach {table keys} [spice::toml $limits] {
         if {$table eq "spec" && [dict exists $keys figure]
                 && [lindex [split [dict get $keys figure] .] 0] eq $bench
                 && [dict exists $keys samples]} {

@@ -29,8 +29,8 @@ namespace eval headroom {
         -tables  sizing/tables
     }
 
-    # ngspice log lines that void a stand-alone run
-    variable fatal {(?i)^\s*(error|fatal)\y|\yerror:|simulation\(s\) aborted|timestep too small|no such command|undefined parameter|unable to open|too (few|many) parameters for subcircuit|singular matrix|cannot compute}
+    # ngspice log lines that void a stand-alone run, besides spice::fatal
+    variable fatal {singular matrix}
 
     variable usage "usage: tclsh sim/headroom.tcl ?-corner NAME? ?-rest FILE -peak FILE?\
         ?-netlist FILE? ?-deck FILE? ?-limits FILE? ?-tables DIR? ?-stacks LIST?"
@@ -38,6 +38,7 @@ namespace eval headroom {
 
 source [file join $headroom::root sizing files.tcl]
 source [file join $headroom::root sizing lookup.tcl]
+source [file join $headroom::root sim spice.tcl]
 
 # ==============================================================================
 # Schematic netlist
@@ -181,91 +182,17 @@ proc headroom::instance {path cell} {
 # Operating points
 # ==============================================================================
 
-# Node voltages of an ngspice ASCII raw file holding one real point, keyed by
-# the lowercase node name (x1.d1, in).
-proc headroom::read_raw {path} {
-    if {![file isfile $path]} {
-        error "$path: no such operating-point file"
-    }
-    set lines [split [files::slurp $path] \n]
-    set number 0
-    set header [dict create]
-    set names {}
-    set state header
-    set values {}
-    foreach line $lines {
-        incr number
-        switch $state {
-            header {
-                if {$line eq "Variables:"} {
-                    foreach key {{No. Variables} {No. Points} Flags} {
-                        if {![dict exists $header $key]} {
-                            error "$path line $number: no \"$key:\" line before the variables"
-                        }
-                    }
-                    if {[dict get $header Flags] ne "real"} {
-                        error "$path: flags [dict get $header Flags], expected real"
-                    }
-                    if {[dict get $header {No. Points}] ne "1"} {
-                        error "$path: [dict get $header {No. Points}] points, expected one operating point"
-                    }
-                    set count [dict get $header {No. Variables}]
-                    if {![string is digit -strict $count] || $count == 0} {
-                        error "$path: variable count \"$count\" is not a count"
-                    }
-                    set state variables
-                } elseif {[regexp {^([^:]+):\s*(.*)$} $line -> key value]} {
-                    dict set header $key [string trim $value]
-                } else {
-                    error "$path line $number: unreadable header line \"$line\""
-                }
-            }
-            variables {
-                if {[llength $names] == $count} {
-                    if {$line ne "Values:"} {
-                        error "$path line $number: \"$line\" where \"Values:\" was expected"
-                    }
-                    set state values
-                    continue
-                }
-                if {![regexp {^\s*(\d+)\s+(\S+)\s+(\S+)\s*$} $line -> index name type]
-                        || $index != [llength $names]} {
-                    error "$path line $number: unreadable variable line \"$line\""
-                }
-                lappend names [list $name $type]
-            }
-            values {
-                if {[string trim $line] eq ""} {
-                    continue
-                }
-                set words [regexp -all -inline {\S+} $line]
-                if {![llength $values]} {
-                    if {[llength $words] != 2 || [lindex $words 0] ne "0"} {
-                        error "$path line $number: unreadable first value line \"$line\""
-                    }
-                    set words [lrange $words 1 end]
-                }
-                if {[llength $words] != 1 || ![lookup::is_number [lindex $words 0]]} {
-                    error "$path line $number: \"[string trim $line]\" is not a value"
-                }
-                if {[llength $values] == $count} {
-                    error "$path line $number: more values than the $count variables"
-                }
-                lappend values [lindex $words 0]
-            }
-        }
-    }
-    if {$state ne "values"} {
-        error "$path: ends before the values"
-    }
-    if {[llength $values] != $count} {
-        error "$path: [llength $values] values for $count variables"
+# Node voltages of an ngspice ASCII raw file holding one operating point,
+# keyed by the lowercase node name (x1.d1, in).
+proc headroom::voltages {path} {
+    set raw [spice::read_raw $path]
+    if {[dict get $raw points] != 1} {
+        error "[spice::shown $path]: [dict get $raw points] points, expected one operating point"
     }
     set voltages [dict create]
-    foreach pair $names value $values {
-        lassign $pair name type
-        if {$type eq "voltage" && [regexp {^v\((.+)\)$} [string tolower $name] -> node]} {
-            dict set voltages $node [expr {double($value)}]
+    foreach name [dict get $raw names] type [dict get $raw types] {
+        if {$type eq "voltage" && [regexp {^v\((.+)\)$} $name -> node]} {
+            dict set voltages $node [expr {double([lindex [spice::vector $raw $name] 0])}]
         }
     }
     return $voltages
@@ -293,65 +220,6 @@ proc headroom::net_voltage {net block instance voltages origin} {
 # ==============================================================================
 # Corners
 # ==============================================================================
-
-# [[corner]] entries of a limits file: {NAME {process .. vdd .. temp ..}}.
-proc headroom::read_corners {path} {
-    if {![file isfile $path]} {
-        error "$path: no such limits file"
-    }
-    set corners [dict create]
-    set entry ""
-    set number 0
-    foreach line [split [files::slurp $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string match #* $line]} {
-            continue
-        }
-        if {[string match {\[*} $line]} {
-            if {$entry ne ""} {
-                lappend entries $entry
-            }
-            set entry [expr {$line eq {[[corner]]} ? [dict create line $number] : ""}]
-            continue
-        }
-        if {$entry eq ""} {
-            continue
-        }
-        if {![regexp {^(\w+)\s*=\s*(?:"([^"]*)"|([-+0-9.eE]+))\s*(#.*)?$} $line -> key text value]} {
-            error "$path line $number: unreadable corner line \"$line\""
-        }
-        dict set entry $key [expr {$text ne "" ? $text : $value}]
-    }
-    if {$entry ne ""} {
-        lappend entries $entry
-    }
-    if {![info exists entries]} {
-        error "$path: no \[\[corner\]\] entries"
-    }
-    foreach entry $entries {
-        foreach key {name process vdd temp} {
-            if {![dict exists $entry $key]} {
-                error "$path line [dict get $entry line]: corner without $key"
-            }
-        }
-        foreach key {vdd temp} {
-            if {![lookup::is_number [dict get $entry $key]]} {
-                error "$path line [dict get $entry line]: $key \"[dict get $entry $key]\" is not a number"
-            }
-        }
-        dict set corners [dict get $entry name] [dict filter $entry key process vdd temp]
-    }
-    return $corners
-}
-
-proc headroom::corner {path name} {
-    set corners [read_corners $path]
-    if {![dict exists $corners $name]} {
-        error "corner $name is not in $path, which holds [join [dict keys $corners] {, }]"
-    }
-    dict get $corners $name
-}
 
 # Table corner of a process and temperature (ss, -40 -> ss_m40).
 proc headroom::table_corner {process temp} {
@@ -611,14 +479,7 @@ proc headroom::simulate {name corner netlist deck} {
     cd $folder
     set status [catch {exec ngspice -b run.spice > $log 2>@1} message]
     cd $here
-    if {$status} {
-        error "ngspice failed on $spice ($message), see $log"
-    }
-    foreach line [split [files::slurp $log] \n] {
-        if {[regexp $fatal $line]} {
-            error "ngspice: [string trim $line] (see $log)"
-        }
-    }
+    spice::check_run $log $status $message $fatal
     return $folder
 }
 
@@ -652,7 +513,7 @@ proc headroom::main {arguments} {
     # corner: the limits file's, or signoff's
     if {[dict exists $options -corner]} {
         set name [dict get $options -corner]
-        set corner [corner [dict get $options -limits] $name]
+        set corner [spice::corner [dict get $options -limits] $name]
     } else {
         foreach key {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
             if {![info exists ::env($key)]} {
@@ -697,7 +558,7 @@ proc headroom::main {arguments} {
         set rest [file join $folder headroom_rest.raw]
         set peak [file join $folder headroom_peak.raw]
     }
-    set operating [dict create rest [list $rest [read_raw $rest]] peak [list $peak [read_raw $peak]]]
+    set operating [dict create rest [list $rest [voltages $rest]] peak [list $peak [voltages $peak]]]
 
     set results [evaluate $block $instance $operating [dict get $options -tables] $tables]
     set title "headroom of $cell at $name ($process, $vdd V, $temp C), tables $tables"

@@ -19,33 +19,14 @@ namespace eval noise_breakdown {
 
     # greatest gap of the device sum or the spectrum integral from inoise_total
     variable agreement_pct 2.0
-
-    variable corner_keys {name process vdd temp res cap}
-
-    # lines of an ngspice log that void the run
-    variable fatal {(?i)^\s*(error|fatal)\y|\yerror:|simulation\(s\) aborted|timestep too small|no such command|is not a valid .* line|undefined parameter|unable to open|too (few|many) parameters for subcircuit|no such vector|cannot compute}
 }
 
 source [file join $noise_breakdown::root sizing files.tcl]
+source [file join $noise_breakdown::root sim spice.tcl]
 
 # ------------------------------------------------------------------------------
 # Numbers
 # ------------------------------------------------------------------------------
-
-# Finite decimals only, as nan, inf and hex would pass string is double.
-proc noise_breakdown::is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-proc noise_breakdown::shown {path} {
-    variable root
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
-}
-
 proc noise_breakdown::hertz {value} {
     foreach {scale unit} {1e9 GHz 1e6 MHz 1e3 kHz 1 Hz} {
         if {$value >= 0.999999 * $scale || $unit eq "Hz"} {
@@ -57,101 +38,6 @@ proc noise_breakdown::hertz {value} {
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
-proc noise_breakdown::read_corners {path} {
-    if {[catch {files::slurp $path} text]} {
-        error "cannot read the limits file [shown $path]"
-    }
-    set name [shown $path]
-    set entries {}
-    set table ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[regexp {^\s*(#.*)?$} $line]} {
-            continue
-        }
-        if {[regexp {^\s*\[} $line]} {
-            set table ""
-            regexp {^\s*\[\[\s*(\w+)\s*\]\]\s*(#.*)?$} $line -> table
-            if {$table eq "corner"} {
-                lappend entries {}
-            }
-            continue
-        }
-        if {$table ne "corner"} {
-            continue
-        }
-        if {![regexp {^\s*(\w+)\s*=\s*(?:"([^"]*)"|(\S+?))\s*(#.*)?$} $line -> key quoted bare]} {
-            error "unparsed line $number of $name: [string trim $line]"
-        }
-        if {$bare ne "" && ![is_number $bare]} {
-            error "line $number of $name: $key = $bare is neither a number nor a string"
-        }
-        lset entries end [dict replace [lindex $entries end] $key [expr {$bare ne "" ? $bare : $quoted}]]
-    }
-
-    set corners {}
-    foreach entry $entries {
-        set corners [add_corner $corners $entry $name]
-    }
-    if {![dict size $corners]} {
-        error "$name holds no \[\[corner\]\] entry"
-    }
-    return $corners
-}
-
-proc noise_breakdown::add_corner {corners entry path} {
-    variable corner_keys
-    if {![dict exists $entry name] || [dict get $entry name] eq ""} {
-        error "a \[\[corner\]\] entry of $path has no name"
-    }
-    set name [dict get $entry name]
-    if {[dict exists $corners $name]} {
-        error "corner $name appears twice in $path"
-    }
-    foreach key [dict keys $entry] {
-        if {$key ni $corner_keys} {
-            error "corner $name of $path sets $key, which this probe cannot apply"
-        }
-    }
-    foreach key {process vdd temp} {
-        if {![dict exists $entry $key]} {
-            error "corner $name of $path has no $key"
-        }
-    }
-    foreach key {vdd temp} {
-        if {![is_number [dict get $entry $key]]} {
-            error "corner $name of $path: $key is not a number"
-        }
-    }
-    if {![regexp {^[a-z]+$} [dict get $entry process]]} {
-        error "corner $name of $path: process '[dict get $entry process]' is not a section name"
-    }
-
-    # The kit holds its passive corners only as pairs of high or low.
-    set given [expr {[dict exists $entry res] + [dict exists $entry cap]}]
-    if {$given == 1} {
-        error "corner $name of $path sets only one of res and cap"
-    }
-    if {$given == 2} {
-        foreach key {res cap} {
-            if {[dict get $entry $key] ni {high low}} {
-                error "corner $name of $path: $key must be high or low, got '[dict get $entry $key]'"
-            }
-        }
-    }
-    dict set corners $name $entry
-    return $corners
-}
-
-proc noise_breakdown::corner {path name} {
-    set corners [read_corners $path]
-    if {![dict exists $corners $name]} {
-        error "corner $name is not in [shown $path] (known: [join [dict keys $corners] {, }])"
-    }
-    return [dict get $corners $name]
-}
-
 proc noise_breakdown::describe {corner} {
     set text "[dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C"
     if {[dict exists $corner res]} {
@@ -415,7 +301,7 @@ proc noise_breakdown::block_deck {corner code netlist cell} {
         error "cannot read the netlist $netlist"
     }
     if {![regexp -nocase -line "^\\s*\\.subckt\\s+[string tolower $cell]\\s" [string tolower $cells]]} {
-        error "[shown $netlist] defines no subcircuit $cell"
+        error "[spice::shown $netlist] defines no subcircuit $cell"
     }
 
     set body {}
@@ -522,8 +408,6 @@ proc noise_breakdown::candidate_deck {corner path} {
 # ngspice
 # ------------------------------------------------------------------------------
 proc noise_breakdown::simulate {folder text} {
-    variable fatal
-
     # Only the probe's own files are cleared, as -folder may name any folder.
     file mkdir $folder
     foreach name {.spiceinit run.spice run.log spectra.raw totals.raw} {
@@ -539,19 +423,7 @@ proc noise_breakdown::simulate {folder text} {
         exec env SPICE_USERINIT_DIR=$folder sh -c {cd "$1" && exec stdbuf -oL ngspice -b run.spice} sh $folder \
             > $log 2>@1
     } message]
-    if {![file isfile $log]} {
-        error "ngspice left no log in $folder ($message)"
-    }
-    set output [files::slurp $log]
-    foreach line [split $output \n] {
-        if {[regexp $fatal $line]} {
-            error "ngspice failed: [string trim $line] (see [shown $log])"
-        }
-    }
-    if {$status} {
-        error "ngspice exited with an error ($message), see [shown $log]"
-    }
-    return $output
+    return [spice::check_run $log $status $message]
 }
 
 proc noise_breakdown::gain {output log} {
@@ -560,87 +432,10 @@ proc noise_breakdown::gain {output log} {
         error "ngspice printed gain_1k [expr {[llength $found] / 2}] times, not once (see $log)"
     }
     set value [lindex $found 1]
-    if {![is_number $value] || !($value > 0)} {
+    if {![spice::is_number $value] || !($value > 0)} {
         error "the gain at 1 kHz is '$value' (see $log)"
     }
     return $value
-}
-
-# An ASCII raw file of one real plot, as a dict of plot, names, types and vectors
-proc noise_breakdown::read_raw {path} {
-    if {[catch {files::slurp $path} text]} {
-        error "missing ngspice output [shown $path]"
-    }
-    set at [string first "\nValues:\n" $text]
-    if {$at < 0} {
-        error "[shown $path] is not an ASCII raw file with values"
-    }
-    set head [split [string range $text 0 $at] \n]
-    set values [regexp -all -inline {\S+} [string range $text [expr {$at + 9}] end]]
-
-    set plot ""
-    set count -1
-    set points -1
-    set flags ""
-    foreach line $head {
-        regexp {^Plotname:\s*(.*?)\s*$} $line -> plot
-        regexp {^Flags:\s*(.*?)\s*$} $line -> flags
-        regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count
-        regexp {^No\. Points:\s*(\d+)\s*$} $line -> points
-    }
-    set start [lsearch -regexp $head {^Variables:\s*$}]
-    if {$count < 1 || $points < 1 || $start < 0} {
-        error "[shown $path] has a garbled header"
-    }
-    if {$flags ne "real"} {
-        error "[shown $path] holds '$flags' data, not real"
-    }
-
-    set names {}
-    set types {}
-    foreach line [lrange $head [expr {$start + 1}] [expr {$start + $count}]] {
-        if {![regexp {^\s*(\d+)\s+(\S+)\s+(\S+)} $line -> index name type] || $index != [llength $names]} {
-            error "[shown $path] has a garbled variable line '$line'"
-        }
-        regexp {^[vi]\((.*)\)$} $name -> name
-        lappend names [string tolower $name]
-        lappend types $type
-    }
-    if {[llength $names] != $count} {
-        error "[shown $path] lists [llength $names] variables, not $count"
-    }
-    if {[llength $values] != $points * ($count + 1)} {
-        error "[shown $path] holds [llength $values] numbers, not $points points of $count variables"
-    }
-
-    set columns [lrepeat $count {}]
-    set at 0
-    for {set point 0} {$point < $points} {incr point} {
-        if {[lindex $values $at] ne $point} {
-            error "[shown $path] is garbled at point $point"
-        }
-        incr at
-        for {set column 0} {$column < $count} {incr column} {
-            set value [lindex $values $at]
-            if {![is_number $value]} {
-                error "[shown $path] holds '$value' at point $point of [lindex $names $column]"
-            }
-            lset columns $column end+1 $value
-            incr at
-        }
-    }
-    set vectors {}
-    foreach name $names column $columns {
-        dict set vectors $name $column
-    }
-    return [dict create plot $plot names $names types $types vectors $vectors]
-}
-
-proc noise_breakdown::vector {raw name} {
-    if {![dict exists $raw vectors $name]} {
-        error "the plot '[dict get $raw plot]' has no vector $name"
-    }
-    return [dict get $raw vectors $name]
 }
 
 # ------------------------------------------------------------------------------
@@ -723,9 +518,9 @@ proc noise_breakdown::generators {names} {
 # onoise^2 / inoise^2 at each frequency. Each generator is integrated on its
 # own, as ngspice does for inoise_total.
 proc noise_breakdown::breakdown {spectra tree} {
-    set frequencies [vector $spectra frequency]
-    set input  [vector $spectra inoise_spectrum]
-    set output [vector $spectra onoise_spectrum]
+    set frequencies [spice::vector $spectra frequency]
+    set input  [spice::vector $spectra inoise_spectrum]
+    set output [spice::vector $spectra onoise_spectrum]
     set type [lindex [dict get $spectra types] [lsearch -exact [dict get $spectra names] inoise_spectrum]]
     if {$type ne "current-density"} {
         error "inoise_spectrum is $type, not current-density; the source of the noise analysis must be a current source"
@@ -750,7 +545,7 @@ proc noise_breakdown::breakdown {spectra tree} {
         }
         foreach name $names {
             set densities {}
-            foreach density [vector $spectra $name] gain $transfer {
+            foreach density [spice::vector $spectra $name] gain $transfer {
                 lappend densities [expr {double($density) * $density / $gain}]
             }
             dict set devices $device [expr {[dict get $devices $device] + [integrate $frequencies $densities]}]
@@ -822,26 +617,26 @@ proc noise_breakdown::options {arguments} {
 
 proc noise_breakdown::measure {folder deck} {
     set output  [simulate $folder $deck]
-    set spectra [read_raw [file join $folder spectra.raw]]
-    set totals  [read_raw [file join $folder totals.raw]]
-    set gain    [gain $output [shown [file join $folder run.log]]]
+    set spectra [spice::read_raw [file join $folder spectra.raw]]
+    set totals  [spice::read_raw [file join $folder totals.raw]]
+    set gain    [gain $output [spice::shown [file join $folder run.log]]]
     set devices [breakdown $spectra [hierarchy [list [file join $folder run.spice]]]]
 
     set power 0.0
     dict for {device value} $devices {
         set power [expr {$power + $value}]
     }
-    set frequencies [vector $spectra frequency]
+    set frequencies [spice::vector $spectra frequency]
     set spectrum {}
-    foreach density [vector $spectra inoise_spectrum] {
+    foreach density [spice::vector $spectra inoise_spectrum] {
         lappend spectrum [expr {double($density) * $density}]
     }
-    set reference [lindex [vector $totals inoise_total] 0]
+    set reference [lindex [spice::vector $totals inoise_total] 0]
     agree "the integral of inoise_spectrum" [expr {sqrt([integrate $frequencies $spectrum])}] $reference
     set gap [agree "the device sum" [expr {sqrt($power)}] $reference]
 
     return [dict create devices $devices power $power inoise $reference gap $gap \
-        onoise [lindex [vector $totals onoise_total] 0] gain $gain \
+        onoise [lindex [spice::vector $totals onoise_total] 0] gain $gain \
         points [llength $frequencies] start [lindex $frequencies 0] stop [lindex $frequencies end]]
 }
 
@@ -877,18 +672,18 @@ proc noise_breakdown::run {arguments} {
             error "-points must be a whole number of at least 1, got '$points'"
         }
     }
-    set corner [corner [dict get $settings -limits] $name]
+    set corner [spice::corner [dict get $settings -limits] $name]
 
     if {[dict exists $settings -deck]} {
         set path [dict get $settings -deck]
         set deck [candidate_deck $corner $path]
-        set subject "deck [shown $path]"
+        set subject "deck [spice::shown $path]"
         set tag "$name-[file rootname [file tail $path]]"
     } else {
         set code [dict get $settings -code]
         set path [dict get $settings -netlist]
         set deck [block_deck $corner $code $path [dict get $settings -cell]]
-        set subject "code $code, netlist [shown $path]"
+        set subject "code $code, netlist [spice::shown $path]"
         set tag "$name-$code"
     }
     set folder [file join $root build noise_breakdown $tag]
@@ -897,7 +692,7 @@ proc noise_breakdown::run {arguments} {
     }
 
     set result [measure $folder $deck]
-    report "corner $name ([describe $corner]), $subject, ngspice -b run.spice in [shown $folder]" $result
+    report "corner $name ([describe $corner]), $subject, ngspice -b run.spice in [spice::shown $folder]" $result
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -28,9 +28,9 @@ namespace eval sweep {
     variable columns    {l vgs vds vsb id_w gm_id gm_gds gmb_id ft vth vdsat cgg_w cgs_w cgd_w cdd_w vn_th vn_fl}
     variable units      {um V V V A/um 1/V - 1/V Hz V V F/um F/um F/um F/um V/sqrt(Hz) V/sqrt(Hz)}
 
-    # log reading
+    # log reading; a table is voided by any warning, on top of spice::fatal
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
-    variable fatal  {(?i)\y(error|warning|fatal)\y|simulation\(s\) aborted|timestep too small|no such command|is not a valid .* line|undefined parameter|unable to open|no such vector|cannot compute|not available}
+    variable fatal  {\y(error|warning|fatal)\y|not available}
 
     # runner state
     variable queue   {}
@@ -42,6 +42,7 @@ namespace eval sweep {
 }
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
+source [file join $sweep::root sim spice.tcl]
 
 # ------------------------------------------------------------------------------
 # Table names
@@ -185,14 +186,16 @@ proc sweep::volts {value} {
 proc sweep::read_log {text deck} {
     variable number
     variable fatal
+    set failure [spice::fatal_line $text $fatal]
+    if {$failure ne ""} {
+        error "$deck: ngspice failed: $failure"
+    }
+
     set blocks {}
     set block  ""
     set n 0
     foreach line [split $text \n] {
         incr n
-        if {[regexp $fatal $line]} {
-            error "$deck: ngspice failed: [string trim $line]"
-        }
         if {[regexp {^sweep (.+?)\s*$} $line -> marker]} {
             if {[dict exists $blocks $marker]} {
                 error "$deck: line $n: sweep $marker printed twice"
@@ -397,16 +400,9 @@ proc sweep::finish {channel folder text} {
     variable fatal
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message]
-    set log [file join $folder run.log]
-    files::spit $log $text
-    set errors [files::slurp [file join $folder stderr.log]]
-    foreach line [split $errors \n] {
-        if {[regexp $fatal $line]} {
-            error "[file join $folder deck.spice]: ngspice failed: [string trim $line]"
-        }
-    }
-    if {$status} {
-        error "[file join $folder deck.spice]: ngspice exited with an error ($message), see $log"
+    files::spit [file join $folder run.log] $text
+    if {[catch {spice::check_run [file join $folder stderr.log] $status $message $fatal} failure]} {
+        error "[file join $folder deck.spice]: $failure"
     }
     return $text
 }

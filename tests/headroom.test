@@ -142,6 +142,7 @@ test headroom-1.4 {a PMOS read as VDS in place of VSD fails the hand case} -body
     set mutant [file join $outdir mutant]
     file mkdir [file join $mutant sim]
     file copy -force $script [file join $mutant sim headroom.tcl]
+    file copy -force [file join $root sim spice.tcl] [file join $mutant sim spice.tcl]
     file link -symbolic [file join $mutant sizing] [file join $root sizing]
     exec patch -p1 -d $mutant -i [file join $cases headroom_pmos_sense.patch]
     set options [list -corner ss_lv_cold -netlist $hand_netlist -deck $deck -rest $rest -peak $peak -stacks {} \
@@ -194,25 +195,6 @@ test headroom-3.1 {a missing node voltage fails} -body {
     lreplace [run_case -rest $path] 1 1
 } -result [list 1 "headroom: [file join $outdir no_sp.txt]: no voltage of net SP (v(x1.sp))"]
 
-test headroom-3.2 {a garbled value line fails} -body {
-    set path [changed $peak garbled.txt 28 [list "\t1.35O"]]
-    lreplace [run_case -peak $path] 1 1
-} -result [list 1 "headroom: [file join $outdir garbled.txt] line 28: \"1.35O\" is not a value"]
-
-test headroom-3.3 {a value short fails} -body {
-    set path [changed $rest short.txt 31 {}]
-    lreplace [run_case -rest $path] 1 1
-} -result [list 1 "headroom: [file join $outdir short.txt]: 11 values for 12 variables"]
-
-test headroom-3.4 {a garbled variable line fails} -body {
-    set path [changed $rest variable.txt 12 [list "\t5 v(x1.sn)"]]
-    lreplace [run_case -rest $path] 1 1
-} -result [list 1 "headroom: [file join $outdir variable.txt] line 12: unreadable variable line \"\t5 v(x1.sn)\""]
-
-test headroom-3.5 {a missing operating-point file fails} -body {
-    lreplace [run_case -rest [file join $outdir nokit.txt]] 1 1
-} -result [list 1 "headroom: [file join $outdir nokit.txt]: no such operating-point file"]
-
 test headroom-3.6 {a missing table fails} -body {
     set folder [file join $outdir nfet_only]
     file mkdir $folder
@@ -251,10 +233,6 @@ test headroom-3.11 {an instance with fewer nodes than the cell's ports fails} -b
 # corners
 # ==============================================================================
 
-test headroom-4.1 {a corner not in the limits file fails} -body {
-    lreplace [run_case -corner nokit] 1 1
-} -result [list 1 "headroom: corner nokit is not in [file join $root signoff anode_preamp.limits.toml], which holds tt, ss_lv_cold, ss_lv_hot, ff_hv_cold, ff_hv_hot"]
-
 test headroom-4.2 {limits corners map to tables by process and temperature} -body {
     lmap corner {tt ss_lv_hot ff_hv_cold ff_hv_hot} {
         lassign [run_case -corner $corner] code output
@@ -288,15 +266,6 @@ test headroom-4.4 {a signoff corner without tables fails} -setup {
         unset env($name)
     }
 } -result {1 {headroom: no gm/ID tables for ss at 0 C; tables exist for tt_27, ss_m40, ss_85, ff_m40, ff_85}}
-
-set limits   [file join $root signoff anode_preamp.limits.toml]
-set vdd_line [expr {[lsearch -exact [split [files::slurp $limits] \n] {name    = "ss_lv_cold"}] + 3}]
-set garbled  [file join $outdir garbled.toml]
-
-test headroom-4.5 {a garbled corner line fails} -body {
-    changed $limits garbled.toml $vdd_line [list {vdd     = 1.35 V}]
-    lreplace [run_case -limits $garbled] 1 1
-} -result [list 1 "headroom: $garbled line $vdd_line: unreadable corner line \"vdd     = 1.35 V\""]
 
 test headroom-4.6 {no corner and no signoff environment is a usage error} -body {
     lindex [probe $script -netlist $hand_netlist] 0

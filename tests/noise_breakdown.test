@@ -228,34 +228,18 @@ test noise_breakdown-5.4 {the tree holds the continued instance line} -body {
 # gain 2 V/A over 1 kHz to 100 kHz: 12e-24 and 4e-24 V^2/Hz at the output are
 # 3e-24 and 1e-24 A^2/Hz at the input, over 99 kHz
 test noise_breakdown-6.1 {a written raw file refers each device by |H|^2} -body {
-    set devices [noise_breakdown::breakdown [noise_breakdown::read_raw [file join $cases noise_breakdown_good.out]] {}]
+    set devices [noise_breakdown::breakdown [spice::read_raw [file join $cases noise_breakdown_good.out]] {}]
     list [near [dict get $devices ra] 2.97e-19 1e-9] [near [dict get $devices rb] 9.9e-20 1e-9]
 } -result {ok ok}
 
-test noise_breakdown-6.2 {a missing vector fails} -body {
-    noise_breakdown::breakdown [noise_breakdown::read_raw [file join $cases noise_breakdown_missing.out]] {}
-} -returnCodes error -result {the plot 'Noise Spectral Density Curves' has no vector inoise_spectrum}
-
-test noise_breakdown-6.3 {a value that is not a number fails} -body {
-    noise_breakdown::read_raw [file join $cases noise_breakdown_garbled.out]
-} -returnCodes error -result {tests/cases/noise_breakdown_garbled.out holds '2.0e-1x' at point 1 of inoise_spectrum}
-
-test noise_breakdown-6.4 {a cut-off file fails} -body {
-    noise_breakdown::read_raw [file join $cases noise_breakdown_short.out]
-} -returnCodes error -result {tests/cases/noise_breakdown_short.out holds 23 numbers, not 3 points of 7 variables}
-
-test noise_breakdown-6.5 {a missing file fails} -body {
-    noise_breakdown::read_raw [file join $cases noise_breakdown_nofile.out]
-} -returnCodes error -result {missing ngspice output tests/cases/noise_breakdown_nofile.out}
-
 test noise_breakdown-6.6 {a voltage input fails} -body {
-    set raw [noise_breakdown::read_raw [file join $cases noise_breakdown_good.out]]
+    set raw [spice::read_raw [file join $cases noise_breakdown_good.out]]
     dict set raw types [lreplace [dict get $raw types] 1 1 voltage-density]
     noise_breakdown::breakdown $raw {}
 } -returnCodes error -match glob -result {inoise_spectrum is voltage-density, not current-density*}
 
 test noise_breakdown-6.7 {a plot without per-device vectors fails} -body {
-    set raw [noise_breakdown::read_raw [file join $cases noise_breakdown_good.out]]
+    set raw [spice::read_raw [file join $cases noise_breakdown_good.out]]
     dict set raw names {frequency inoise_spectrum onoise_spectrum}
     noise_breakdown::breakdown $raw {}
 } -returnCodes error -result {the plot 'Noise Spectral Density Curves' holds no per-device noise vector}
@@ -273,36 +257,24 @@ test noise_breakdown-6.9 {a garbled gain fails} -body {
 # ==============================================================================
 set limits [file join $root signoff anode_preamp.limits.toml]
 
-test noise_breakdown-7.1 {ss_lv_hot is read with its passives} -body {
-    noise_breakdown::corner $limits ss_lv_hot
-} -result {name ss_lv_hot process ss vdd 1.35 temp 85 res high cap high}
-
 test noise_breakdown-7.2 {a corner not in the limits file fails} -body {
     probe nocorner -corner nocorner -code 0
 } -match glob -result {1 {noise_breakdown: corner nocorner is not in signoff/anode_preamp.limits.toml (known: tt, ss_lv_cold, *)}}
 
-test noise_breakdown-7.3 {an unparsed corner line fails} -body {
-    noise_breakdown::read_corners [file join $cases noise_breakdown_garbled.toml]
-} -returnCodes error -result {unparsed line 8 of tests/cases/noise_breakdown_garbled.toml: temp    27}
-
-test noise_breakdown-7.4 {res without cap fails} -body {
-    noise_breakdown::read_corners [file join $cases noise_breakdown_half.toml]
-} -returnCodes error -result {corner ss_res of tests/cases/noise_breakdown_half.toml sets only one of res and cap}
-
 test noise_breakdown-7.5 {high passives replace every typical file} -body {
-    set text [join [noise_breakdown::models [noise_breakdown::corner $limits ss_lv_hot]] \n]
+    set text [join [noise_breakdown::models [spice::corner $limits ss_lv_hot]] \n]
     list [regexp {parameters_fet_ss\.spice} $text] [regexp {parameters_res_high\.spice} $text] \
         [regexp {parameters_cap_high\.spice} $text] [regexp {rescap/res_high__cap_high\.spice} $text] \
         [regexp {_nom|typical} $text]
 } -result {1 1 1 1 0}
 
 test noise_breakdown-7.6 {low passives at ff} -body {
-    set text [join [noise_breakdown::models [noise_breakdown::corner $limits ff_hv_cold]] \n]
+    set text [join [noise_breakdown::models [spice::corner $limits ff_hv_cold]] \n]
     list [regexp {parameters_fet_ff\.spice} $text] [regexp {res_low__cap_low\.spice} $text] [regexp {_nom|typical} $text]
 } -result {1 1 0}
 
 test noise_breakdown-7.7 {tt keeps typical passives} -body {
-    regexp {rescap/res_typical__cap_typical\.spice} [join [noise_breakdown::models [noise_breakdown::corner $limits tt]] \n]
+    regexp {rescap/res_typical__cap_typical\.spice} [join [noise_breakdown::models [spice::corner $limits tt]] \n]
 } -result 1
 
 test noise_breakdown-7.8 {a process that the kit lacks fails} -body {
@@ -320,7 +292,7 @@ test noise_breakdown-7.9 {no PDK_ROOT fails} -body {
 # ==============================================================================
 # Decks and options
 # ==============================================================================
-set tt      [noise_breakdown::corner $limits tt]
+set tt      [spice::corner $limits tt]
 set netlist [file join $root netlist anode_preamp.spice]
 
 test noise_breakdown-8.1 {code 15 builds the bench with a summary count} -body {

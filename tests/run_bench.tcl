@@ -3,6 +3,10 @@
 # ==============================================================================
 package require Tcl 8.6
 
+# sizing/predict.tcl sources this file inside a proc, and the library belongs
+# in the global namespace.
+uplevel #0 [list source [file join [file dirname [file dirname [file normalize [info script]]]] sim spice.tcl]]
+
 namespace eval run_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable count 0
@@ -22,26 +26,67 @@ namespace eval run_bench {
         position {err_pct_pitch 8 centroid_err_pct_pitch 1 headroom_mv 1}
     }
 
-    # lines of an ngspice log that void the run
-    variable fatal {(?i)^\s*(error|fatal)\y|\yerror:|simulation\(s\) aborted|timestep too small|no such command|is not a valid .* line|undefined parameter|unable to open|too (few|many) parameters for subcircuit|no such vector|cannot compute}
+    # views/datasheet.tcl and tests/benches.test check their own logs by it
+    variable fatal $spice::fatal
 }
 
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
 proc run_bench::slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    files::slurp $path
 }
 
 proc run_bench::spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    files::spit $path $text
 }
 
+# ------------------------------------------------------------------------------
+# Stand-ins with the nets that every bench checks
+# ------------------------------------------------------------------------------
+# The inner nets that benches/op_check.spice checks, from its one list
+proc run_bench::checked_nets {path} {
+    set lists [regexp -all -inline -line {^set op_cell_nets = \( ([^)]*) \)$} [slurp $path]]
+    if {[llength $lists] != 2} {
+        error "$path sets op_cell_nets [expr {[llength $lists] / 2}] times, not once"
+    }
+    set nets [lindex $lists 1]
+    if {![llength $nets]} {
+        error "$path checks no nets"
+    }
+    return $nets
+}
+
+# A copy of a stand-in in the folder derived with a 1 kohm resistor to VSS
+# ahead of the .ends of anode_preamp for each checked net that none of its
+# cards names, so every net that a bench reads is there.
+proc run_bench::with_checked_nets {source nets derived} {
+    set lines [split [slurp $source] \n]
+    set start [lsearch -regexp $lines {(?i)^\.subckt\s+anode_preamp\s}]
+    set end [lsearch -start [expr {$start + 1}] -regexp $lines {(?i)^\.ends}]
+    if {$start < 0 || $end < 0} {
+        error "$source holds no subcircuit anode_preamp with its .ends"
+    }
+    set named {}
+    foreach line [lrange $lines $start+1 $end-1] {
+        if {![regexp {^\s*[*+]} $line]} {
+            lappend named {*}[string tolower [regexp -all -inline {[^\s=(),]+} $line]]
+        }
+    }
+    set added {}
+    foreach net $nets {
+        if {$net ni $named} {
+            lappend added [format "R%-6s %-5s VSS   1k noisy=0" $net $net]
+        }
+    }
+    set path [file join $derived [file tail $source]]
+    spit $path [join [concat [lrange $lines 0 $end-1] $added [lrange $lines $end end]] \n]
+    return $path
+}
+
+# ------------------------------------------------------------------------------
+# Run folders and headers
+# ------------------------------------------------------------------------------
 # A fresh folder under build/tests for every run.
 proc run_bench::folder {bench} {
     variable root
@@ -84,11 +129,9 @@ proc run_bench::header {kit params {seed {}}} {
 # ------------------------------------------------------------------------------
 proc run_bench::values {bench text source} {
     variable figures
-    variable fatal
-    foreach line [split $text \n] {
-        if {[regexp $fatal $line]} {
-            error "$bench: ngspice failed: [string trim $line] (see $source)"
-        }
+    set failure [spice::fatal_line $text]
+    if {$failure ne ""} {
+        error "$bench: ngspice failed: $failure (see $source)"
     }
     set found {}
     foreach line [split $text \n] {
