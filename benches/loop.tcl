@@ -11,8 +11,9 @@ namespace eval loop {
     variable input {^in(__.*)?$}
     variable codes 16
     variable levels {"at rest" "at the anode peak"}
-    variable fatal {(?i)^\s*(error|fatal)\y|\yerror:|simulation\(s\) aborted|timestep too small|no such command|is not a valid .* line|undefined parameter|unable to open|too (few|many) parameters for subcircuit|no such vector|cannot compute}
 }
+
+source [file join $loop::root sim spice.tcl]
 
 # ------------------------------------------------------------------------------
 # Netlist reading
@@ -25,12 +26,10 @@ proc loop::setting {name} {
 }
 
 proc loop::slurp {path} {
-    if {[catch {open $path} channel]} {
+    if {![file isfile $path]} {
         error "cannot read $path"
     }
-    set text [read $channel]
-    close $channel
-    return $text
+    return [files::slurp $path]
 }
 
 # Continuation lines are joined to the card they continue.
@@ -271,7 +270,6 @@ proc loop::main {arguments} {
     variable root
     variable codes
     variable levels
-    variable fatal
 
     set bench [expr {[llength $arguments] ? [lindex $arguments 0] : "loop"}]
     if {[llength $arguments] > 1 || $bench ni {loop mc}} {
@@ -307,12 +305,7 @@ proc loop::main {arguments} {
     cd $folder
     set status [catch {exec stdbuf -oL ngspice -b $deck > $log 2>@1} message]
     cd $here
-    set text [slurp $log]
-    foreach line [split $text \n] {
-        if {[regexp $fatal $line]} {
-            error "ngspice failed: [string trim $line] (see $log)"
-        }
-    }
+    set text [spice::check_log [slurp $log] $log]
     if {$status} {
         error "ngspice exited with an error ($message), see $log"
     }
@@ -328,10 +321,15 @@ proc loop::main {arguments} {
         if {![string is double -strict $value]} {
             if {$bench eq "loop"} {
                 set code [expr {$index % $codes}]
-                set level [lindex $levels [expr {$index / $codes}]]
+                set pass [expr {$index / $codes}]
             } else {
                 set code [lindex {0 15} $index]
-                set level "at rest"
+                set pass 0
+            }
+            set level [lindex $levels $pass]
+            # the deck names a point that benches/op_check.spice found off the rails
+            if {[regexp -line "^no operating point within the rails: code $code pass $pass\$" $text]} {
+                error "code $code $level: no operating point within the rails (see $log)"
             }
             error "code $code $level: the loop gain does not fall through 0 dB between 10 kHz and 2 GHz, or its phase there is above 0 deg (see $log)"
         }

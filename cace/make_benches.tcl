@@ -12,6 +12,11 @@ namespace eval make_benches {
     variable ports     8
     variable instances {position 8}
     variable limits    [file join signoff anode_preamp.limits.toml]
+    variable schematic [file join netlist anode_preamp.spice]
+    variable check     [file join cace op_check.spice]
+    variable crossing  [file join cace crossing.spice]
+    variable tian      [file join cace tian.spice]
+    variable include   {^\s*\.include\s+CACE\{root\}/(\S+)\s*$}
 
     # CACE's reserved names, and the conditions that signoff sets in its own
     # header instead
@@ -24,12 +29,17 @@ namespace eval make_benches {
 # ------------------------------------------------------------------------------
 # Datasheet defaults
 # ------------------------------------------------------------------------------
-proc make_benches::defaults {path} {
+proc make_benches::read_text {path what} {
     if {[catch {open $path} channel]} {
-        error "cannot read the datasheet $path"
+        error "cannot read the $what $path"
     }
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc make_benches::defaults {path} {
+    set text [read_text $path "datasheet"]
     if {[catch {yaml::yaml2dict $text} sheet]} {
         error "cannot parse the datasheet $path: $sheet"
     }
@@ -52,11 +62,7 @@ proc make_benches::defaults {path} {
 # Each min and max of a [[spec]] row becomes the default limit_ROW_min or
 # limit_ROW_max, so a bench that judges a row reads the locked figure.
 proc make_benches::limits {path} {
-    if {[catch {open $path} channel]} {
-        error "cannot read the limits file $path"
-    }
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "limits file"]
     set found {}
     set table ""
     set row ""
@@ -142,6 +148,178 @@ proc make_benches::netlist {template folder name} {
         error "xschem could not place a symbol in $template: [string trim $missing]"
     }
     return $text
+}
+
+# ------------------------------------------------------------------------------
+# Operating-point check
+# ------------------------------------------------------------------------------
+
+# Inner nets of the cell in the order of their first appearance, ports left
+# out. Continuation lines join the card they continue.
+proc make_benches::cell_nets {path cell} {
+    set text [read_text $path "netlist"]
+    set cards {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $cards]} {
+            lset cards end "[lindex $cards end] $rest"
+        } else {
+            lappend cards $line
+        }
+    }
+
+    set ports {}
+    set nets {}
+    set inside 0
+    set found 0
+    foreach card $cards {
+        set words [string tolower [regexp -all -inline {\S+} $card]]
+        set first [lindex $words 0]
+        if {$first eq "" || [string index $first 0] eq "*"} {
+            continue
+        }
+        if {$first eq ".subckt"} {
+            if {[lindex $words 1] eq [string tolower $cell]} {
+                set ports [lrange $words 2 end]
+                set inside 1
+                incr found
+            }
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        switch -- [string index $first 0] {
+            x {
+                set last [llength $words]
+                for {set i 1} {$i < [llength $words]} {incr i} {
+                    if {[string first = [lindex $words $i]] >= 0} {
+                        set last $i
+                        break
+                    }
+                }
+                set terminals [lrange $words 1 $last-2]
+            }
+            m       {set terminals [lrange $words 1 4]}
+            r - c - l - d - v - i {set terminals [lrange $words 1 2]}
+            default {
+                error "cannot read the card of $path: [string trim $card]"
+            }
+        }
+        if {![llength $terminals]} {
+            error "the card has no nets in $path: [string trim $card]"
+        }
+        foreach net $terminals {
+            if {$net ni $ports && $net ni {0 gnd} && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    if {$found != 1} {
+        error "$path holds $found subcircuits $cell, not 1"
+    }
+    if {$inside} {
+        error "the subcircuit $cell of $path has no .ends"
+    }
+    if {![llength $nets]} {
+        error "the subcircuit $cell of $path has no inner nets"
+    }
+    return $nets
+}
+
+# The check with the cell's nets in place of @cell_nets@
+proc make_benches::op_check {path nets} {
+    variable schematic
+    variable check
+    set text [read_text $path "check"]
+    set count [regsub -all {@cell_nets@} $text [join $nets] text]
+    if {$count != 1} {
+        error "$path holds @cell_nets@ $count times, not once"
+    }
+    set lines [split [string trimright $text \n] \n]
+    set banner [lsearch -regexp $lines {^\*\s*=+\s*$}]
+    if {$banner != 0 || [lindex $lines 2] ne [lindex $lines 0]} {
+        error "$path does not begin with its ruled banner"
+    }
+    set header [list \
+        "* Generated by cace/make_benches.tcl from $check with the inner nets of" \
+        "* $schematic. Edit the source, not this file."]
+    return [join [concat [lrange $lines 0 2] $header [lrange $lines 3 end]] \n]\n
+}
+
+# Each include line of a shared control file gives way to its text, without
+# its leading comments, so every deck runs as written wherever it lies.
+# Shared is a dict of the files by their path from the project's root. Other
+# includes of CACE{root} are CACE's alone and are left in place.
+proc make_benches::expand_shared {text shared} {
+    set bodies {}
+    dict for {path content} $shared {
+        set body [split [string trimright $content \n] \n]
+        while {[llength $body] && [string index [string trimleft [lindex $body 0]] 0] eq "*"} {
+            set body [lrange $body 1 end]
+        }
+        dict set bodies $path $body
+    }
+    set counts [dict map {path body} $bodies {expr 0}]
+    set lines [expand_lines [split $text \n] $bodies counts {}]
+    return [list [join $lines \n] $counts]
+}
+
+# A shared file may include another; one that includes itself, directly or
+# through others, is an error.
+proc make_benches::expand_lines {lines bodies countsName within} {
+    variable include
+    upvar 1 $countsName counts
+    set result {}
+    foreach line $lines {
+        if {[regexp $include $line -> path] && [dict exists $bodies $path]} {
+            if {$path in $within} {
+                error "the shared file $path includes itself"
+            }
+            lappend result "* shared control lines of $path"
+            lappend result {*}[expand_lines [dict get $bodies $path] $bodies counts \
+                [linsert $within end $path]]
+            dict incr counts $path
+        } else {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+# The blocks and ports that the check reads must be the cell's instances in
+# the deck and every net on their pins.
+proc make_benches::check_targets {name text} {
+    variable cell
+    set blocks {}
+    set pins {}
+    foreach line [split $text \n] {
+        set words [string tolower [regexp -all -inline {\S+} $line]]
+        if {[string index [lindex $words 0] 0] eq "x" && [lindex $words end] eq $cell} {
+            lappend blocks [lindex $words 0]
+            foreach net [lrange $words 1 end-1] {
+                if {$net ni {0 gnd} && $net ni $pins} {
+                    lappend pins $net
+                }
+            }
+        }
+    }
+    foreach {variable expected} [list op_blocks $blocks op_ports $pins] {
+        set settings [regexp -all -inline -line "^\\s*set\\s+$variable\\s*=\\s*\\((\[^)\]*)\\)\\s*$" $text]
+        if {[llength $settings] != 2} {
+            error "the $name deck sets $variable [expr {[llength $settings] / 2}] times, not once"
+        }
+        set listed [string tolower [regexp -all -inline {\S+} [lindex $settings 1]]]
+        if {[lsort $listed] ne [lsort -unique $listed]} {
+            error "the $name deck lists a net of $variable twice: $listed"
+        }
+        if {[lsort $listed] ne [lsort $expected]} {
+            error "the $name deck sets $variable to ($listed), not the cell's ($expected)"
+        }
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -293,10 +471,15 @@ proc make_benches::deck {name text defaults used} {
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
-proc make_benches::build {name folder defaults} {
+proc make_benches::build {name folder defaults shared} {
     variable root
     set template [file join $root cace templates $name.sch]
-    set text [strip_cace [strip_cells [netlist $template $folder $name]]]
+    lassign [expand_shared [strip_cells [netlist $template $folder $name]] $shared] text counts
+    if {![dict get $counts benches/op_check.spice]} {
+        error "the $name template does not include benches/op_check.spice"
+    }
+    set text [strip_cace $text]
+    check_targets $name $text
     set used {}
     set text [placeholders $text defaults used]
     check_deck $name $text
@@ -311,19 +494,48 @@ proc make_benches::conditions {} {
     return [dict merge [limits [file join $root $limits]] $defaults]
 }
 
+# The shared control files by their path from the project's root: the
+# operating-point check with the cell's nets, as benches/op_check.spice, the
+# crossing, and Tian's loop probe
+proc make_benches::shared {} {
+    variable root
+    variable cell
+    variable schematic
+    variable check
+    variable crossing
+    variable tian
+    set nets [cell_nets [file join $root $schematic] $cell]
+    dict create \
+        benches/op_check.spice [op_check [file join $root $check] $nets] \
+        $crossing [read_text [file join $root $crossing] "shared control file"] \
+        $tian [read_text [file join $root $tian] "shared control file"]
+}
+
 proc make_benches::main {names} {
     variable root
     variable benches
     if {![llength $names]} {
         set names $benches
     }
+    foreach name $names {
+        set template [file join $root cace templates $name.sch]
+        if {![file isfile $template]} {
+            error "missing template $template"
+        }
+    }
     prepare_home
     set defaults [conditions]
     set folder [file join $root build benches]
     file mkdir $folder [file join $root benches]
 
+    set shared [shared]
+    set channel [open [file join $root benches op_check.spice] w]
+    puts -nonewline $channel [dict get $shared benches/op_check.spice]
+    close $channel
+    puts "wrote benches/op_check.spice"
+
     foreach name $names {
-        set text [build $name $folder $defaults]
+        set text [build $name $folder $defaults $shared]
         set channel [open [file join $root benches $name.spice] w]
         puts -nonewline $channel $text
         close $channel

@@ -200,7 +200,7 @@ test results-3.13 {the ac template with the peaking in the bandwidth's column fa
     file copy -force [file join $root cace templates ac.sch] $copy
     exec patch --batch --silent $copy [file join $cases cace_peaking_column.patch]
     characterise::check_template ac $copy ac_tt [characterise::outputs $sheet] [file join $work planted]
-} -returnCodes error -match glob -result {ac.sch for ac_tt: line * writes $&peak as bw_mhz, but the line above prints peaking_db = $&peak}
+} -returnCodes error -match glob -result {ac.sch for ac_tt: line * writes $peaking as bw_mhz, but the line above prints peaking_db = $peaking}
 
 # ==============================================================================
 # Result files

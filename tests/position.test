@@ -10,11 +10,14 @@ source [file join $here run_bench.tcl]
 
 set root    $run_bench::root
 set cases   [file join $root tests cases]
-set fake    [file join $cases position_fake.spice]
 set chain   [file join $cases position_chain.spice]
 set deck    [file join $root benches position.spice]
 set derived [file join $root build tests derived]
 file mkdir $derived
+
+# The stand-in with a resistor on each net that benches/op_check.spice checks
+set fake [run_bench::with_checked_nets [file join $cases position_fake.spice] \
+    [run_bench::checked_nets [file join $root benches op_check.spice]] $derived]
 
 # ==============================================================================
 # Constants and hand calculations

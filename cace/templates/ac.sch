@@ -77,7 +77,9 @@ N 1020 30 1020 50 {lab=GND}
 C {devices/gnd.sym} 1020 50 0 0 {name=l9 lab=GND}
 C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value="
 * Bin each device on its finger width W/nf, as in the extracted netlist.
-.option wnflag=1
+* keepopinfo writes the operating point of each ac sweep into a plot of its
+* own, which the operating-point check reads.
+.option wnflag=1 keepopinfo
 .param code = 0
 .control
 set num_threads=1
@@ -85,6 +87,11 @@ set num_threads=1
 * The code moves by alter on the pin sources, which keeps the parsed
 * circuit: a reset would read the extracted netlist again for every code.
 let supply = @vdd[dc]
+save i(vsense) i(vin)
+set op_blocks = ( x1 )
+set op_ports = ( in out g0 g1 g2 g3 vdd )
+set op_ac
+set op_sweep = ( dec 50 1k 1g )
 
 let k = 0
 while k < 16
@@ -96,32 +103,36 @@ while k < 16
   alter vg2 dc = $&level
   let level = supply*(floor(k/8) - 2*floor(k/16))
   alter vg3 dc = $&level
-  ac dec 50 1k 1g
-  let freq = real(frequency)
-  let rel = db(i(vsense)/i(vin))
-  let rel = rel - rel[0]
+.include CACE\{root\}/benches/op_check.spice
+  set bandwidth = failed
+  set peaking = failed
+  if $op_valid > 0
+    let freq = real(frequency)
+    let rel = db(i(vsense)/i(vin))
+    let rel = rel - rel[0]
 
 * first fall below -3 dB, interpolated in log frequency
-  set bandwidth = failed
-  let n = length(rel)
-  let j = 1
-  while j < n
-    if rel[j] <= -3
-      let m = j - 1
-      let part = (-3 - rel[m])/(rel[j] - rel[m])
-      let edge = 10^(log10(freq[m]) + part*(log10(freq[j]) - log10(freq[m])))/1e6
-      set bandwidth = $&edge
-      break
+    let n = length(rel)
+    let j = 1
+    while j < n
+      if rel[j] <= -3
+        let m = j - 1
+        let part = (-3 - rel[m])/(rel[j] - rel[m])
+        let edge = 10^(log10(freq[m]) + part*(log10(freq[j]) - log10(freq[m])))/1e6
+        set bandwidth = $&edge
+        break
+      end
+      let j = j + 1
     end
-    let j = j + 1
+
+* rel[0] is 0, so the peak is never below 0 dB
+    let peak = vecmax(rel)
+    set peaking = $&peak
   end
   echo bw_mhz = $bandwidth
   echo $bandwidth >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
-
-* rel[0] is 0, so the peak is never below 0 dB
-  let peak = vecmax(rel)
-  echo peaking_db = $&peak
-  echo \\\"\\\\\\\"\\\\\\\"\\\" $&peak >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+  echo peaking_db = $peaking
+  echo \\\"\\\\\\\"\\\\\\\"\\\" $peaking >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   destroy all
   let k = k + 1
 end

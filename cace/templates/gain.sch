@@ -87,20 +87,12 @@ set num_threads=1
 let supply = @vdd[dc]
 
 * Each gain is the chord between two operating points, at +1 uA and -1 uA.
-* Newton can settle this block where no chip can sit: the res_xhigh_po model
-* of the bias filters turns negative beyond about 250 V and admits solutions
-* with a filter node at megavolts, and gmin stepping reached one at code 2,
-* +1 uA, ss_lv_cold in a sign-off run on another host. Every net of the
-* schematic is checked against the rails, 0.3 V beyond each. A point off
-* them is solved again from the start: by dynamic gmin stepping without the
-* plain Newton run first, then by spice3 gmin stepping in 30 steps, then by
-* source stepping; a code with a point still off them after these four
-* attempts has no gain, and its figures print failed.
-* A net that the netlist lacks keeps the sentinel 1e9, off the rails, and
-* the ngspice error of the missing vector voids the run.
+* A code with a point that the operating-point check cannot bring within the
+* rails has no gain, and its figures print failed.
+save i(vsense) i(vin)
+set op_blocks = ( x1 )
+set op_ports = ( in out g0 g1 g2 g3 vdd )
 setplot const
-let lo = -0.3
-let hi = supply + 0.3
 let gains = vector(16)
 let valid = vector(16)
 let ends = vector(4)
@@ -118,44 +110,15 @@ while k < 16
   let side = 0
   foreach current 1u -1u
     alter iin dc = $current
-    let tries = 0
-    let off = 1
-    while off > 0
-      if tries = 1
-        option noopiter
-      end
-      if tries = 2
-        option gminsteps=30
-      end
-      if tries = 3
-        option gminsteps=0
-      end
-      op
-      let off = 0
-      foreach net out x1.vbp x1.vbn x1.su x1.nrs x1.vbnf x1.x x1.vblr x1.vbl x1.xz x1.d1 x1.vbbr x1.vbb x1.vc x1.pi x1.pb x1.p0 x1.p1 x1.p2 x1.p3 x1.c0 x1.c1 x1.c2 x1.c3 x1.g0t x1.g1t x1.g2t x1.g3t x1.g0b x1.g1b x1.g2b x1.g3b x1.vk x1.kb x1.k0 x1.k1 x1.k2 x1.k3
-        let vnet = 1e9
-        let vnet = v($net)
-        if vnet > hi
-          let off = off + 1
-        end
-        if vnet < lo
-          let off = off + 1
-        end
-      end
-      let ends[2*side] = i(vsense)
-      let ends[2*side + 1] = i(vin)
-      destroy all
-      let tries = tries + 1
-      if off > 0
-        echo off the rails: code $&k at $current with $&off nets in attempt $&tries of 4
-        if tries = 4
-          let valid[k] = 0
-          let off = 0
-        end
-      end
+.include CACE\{root\}/benches/op_check.spice
+    if $op_valid > 0
+      let const.ends[2*side] = i(vsense)
+      let const.ends[2*side + 1] = i(vin)
+    else
+      echo no operating point within the rails: code $&k at $current
+      let const.valid[k] = 0
     end
-    option gminsteps=1
-    option noopiter=0
+    destroy all
     let side = side + 1
   end
   if valid[k] > 0

@@ -85,6 +85,9 @@ set num_threads=1
 * The code moves by alter on the pin sources, which keeps the parsed
 * circuit: a reset would read the extracted netlist again for every code.
 let supply = @vdd[dc]
+save i(vdd) i(vsense)
+set op_blocks = ( x1 )
+set op_ports = ( in out g0 g1 g2 g3 vdd )
 
 let k = 0
 while k < 16
@@ -96,14 +99,21 @@ while k < 16
   alter vg2 dc = $&level
   let level = supply*(floor(k/8) - 2*floor(k/16))
   alter vg3 dc = $&level
-  op
-  let idd = -i(vdd)*1e6
-  echo idd_ua = $&idd
-  echo $&idd >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
-  * current sourced into the network node at rest, which eight channels share
-  let iout_q = i(vsense)*1e6
-  echo iout_q_ua = $&iout_q
-  echo \\\"\\\\\\\"\\\\\\\"\\\" $&iout_q >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.include CACE\{root\}/benches/op_check.spice
+  set supply_ua = failed
+  set rest_ua = failed
+  if $op_valid > 0
+    let idd = -i(vdd)*1e6
+    set supply_ua = $&idd
+
+* current sourced into the network node at rest, which eight channels share
+    let iout_q = i(vsense)*1e6
+    set rest_ua = $&iout_q
+  end
+  echo idd_ua = $supply_ua
+  echo $supply_ua >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+  echo iout_q_ua = $rest_ua
+  echo \\\"\\\\\\\"\\\\\\\"\\\" $rest_ua >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   destroy all
   let k = k + 1
 end

@@ -77,7 +77,9 @@ N 1020 30 1020 50 {lab=GND}
 C {devices/gnd.sym} 1020 50 0 0 {name=l9 lab=GND}
 C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value="
 * Bin each device on its finger width W/nf, as in the extracted netlist.
-.option wnflag=1
+* keepopinfo writes the operating point of each ac sweep into a plot of its
+* own, which the operating-point check reads.
+.option wnflag=1 keepopinfo
 .param code = 0
 .param at_peak = 0
 .param tian_v = 1
@@ -87,11 +89,18 @@ set num_threads=1
 
 * The code moves by alter on the pin sources, which keeps the parsed
 * circuit: a reset would read the extracted netlist again for every code.
+* Only the probe's vectors are kept, since every lookup in a plot of the
+* whole extracted netlist is slow.
 let supply = @vdd[dc]
+save v(x1.tian_x) v(x1.tian_y) i(v.x1.vtian)
+set op_blocks = ( x1 )
+set op_ports = ( in out g0 g1 g2 g3 vdd )
+set op_ac
+set op_sweep = ( dec 10 10k 2g )
+set tian_sweep = ( dec 10 10k 2g )
 
-* Tian, Visvanathan, Hantgan and Kundert, Striving for small-signal stability.
-* Run 1 drives the series source Vtian (tian_y minus tian_x), run 2 the
-* shunt source Itian into tian_x. benches/loop.tcl places both in the cell.
+* Tian's two injections of cace/tian.spice, the first of them the sweep of
+* the operating-point check, with the probe that benches/loop.tcl places.
 * Every code runs at rest and then with the anode's peak current sunk as DC.
 let pass = 0
 while pass < 2
@@ -111,43 +120,12 @@ while pass < 2
     alter vg3 dc = $&level
     alter @v.x1.vtian[acmag] = 1
     alter @i.x1.itian[acmag] = 0
-    ac dec 40 10k 2g
-    let vx = v(x1.tian_x)
-    let vy = v(x1.tian_y)
-    set voltage = $curplot
-    alter @v.x1.vtian[acmag] = 0
-    alter @i.x1.itian[acmag] = 1
-    ac dec 40 10k 2g
-    let vx = \{$voltage\}.vx
-    let vy = \{$voltage\}.vy
-    let iv = -i(v.x1.vtian)
-
-* T = (Tv Ti - 1)/(Tv + Ti + 2) with Tv = -vx/vy from run 1 and
-* Ti = (1 - iv)/iv from run 2, iv flowing from tian_x to tian_y. It is
-* written without dividing by iv, which is zero at an ideal gate.
-    let tloop = -(vx*(1 - iv) + iv*vy)/(vy*(1 + iv) - vx*iv)
-    let tgain = db(tloop)
-    let tphase = cph(tloop)*180/pi
-
-* first fall through 0 dB, phase interpolated on the gain. A phase above
-* 0 deg there is positive feedback, a failed measure.
+.include CACE\{root\}/benches/op_check.spice
     set margin = failed
-    if tgain[0] > 0
-      let n = length(tgain)
-      let j = 1
-      while j < n
-        if tgain[j] <= 0
-          let m = j - 1
-          let part = -tgain[m]/(tgain[j] - tgain[m])
-          let cross = tphase[m] + part*(tphase[j] - tphase[m])
-          let pm = 180 + cross
-          if pm <= 180
-            set margin = $&pm
-          end
-          break
-        end
-        let j = j + 1
-      end
+    if $op_valid > 0
+.include CACE\{root\}/cace/tian.spice
+    else
+      echo no operating point within the rails: code $&k pass $&pass
     end
     echo pm_deg = $margin
     destroy all

@@ -77,7 +77,9 @@ N 1020 30 1020 50 {lab=GND}
 C {devices/gnd.sym} 1020 50 0 0 {name=l9 lab=GND}
 C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value="
 * Bin each device on its finger width W/nf, as in the extracted netlist.
-.option wnflag=1
+* keepopinfo writes the operating point of each ac sweep into a plot of its
+* own, which the operating-point check reads.
+.option wnflag=1 keepopinfo
 .param code = 0
 .param tian_v = 0
 .param tian_i = 0
@@ -92,12 +94,18 @@ set num_threads=1
 
 * One sample, so the code moves by alter on the pin sources and the drawn
 * mismatch stays. Cin sits ahead of Vin, so i(vin) is the block's own
-* current and i(vsense) the output for the 1 A source: one sweep gives zin at
-* 10 MHz, bw and the gain at 1 kHz. benches/loop.tcl places the Tian probe
-* in the cell and judges ok.
+* current and i(vsense) the output for the 1 A source: one sweep of 10 points
+* a decade gives the gain at 1 kHz, zin at 10 MHz and bw on the cubic of
+* cace/crossing.spice. benches/loop.tcl places the Tian probe in the cell
+* and judges ok.
 let supply = @vdd[dc]
+save v(in) i(vin) i(vsense) v(x1.tian_x) v(x1.tian_y) i(v.x1.vtian)
+set op_blocks = ( x1 )
+set op_ports = ( in out g0 g1 g2 g3 vdd )
+set op_ac
 setplot const
 let gains = vector(16)
+let valid = vector(16)
 let k = 0
 while k < 17
   let code = k
@@ -115,89 +123,78 @@ while k < 17
   alter @iin[acmag] = 1
   alter @v.x1.vtian[acmag] = 0
   alter @i.x1.itian[acmag] = 0
+  if k = 16
+    set op_sweep = ( lin 1 1k 1k )
+  else
+    set op_sweep = ( dec 10 1k 1g )
+  end
+.include CACE\{root\}/benches/op_check.spice
 
 * the code revisited at the end must give the same gain
   if k = 16
-    ac lin 1 1k 1k
-    let gain = real(i(vsense)/i(vin))
-    let drift = 1e6*(gain/const.gains[0] - 1)
-    echo repeat_gain_diff_ppm = $&drift
+    set repeat = failed
+    if $op_valid > 0
+      if valid[0] > 0
+        let gain = real(i(vsense)/i(vin))
+        let drift = 1e6*(gain/const.gains[0] - 1)
+        set repeat = $&drift
+      end
+    end
+    echo repeat_gain_diff_ppm = $repeat
     destroy all
     break
   end
-  ac dec 25 1k 1g
-  let gain = real(i(vsense)/i(vin))
-  let const.gains[k] = gain[0]
 
-  let freq = real(frequency)
-  let n = length(freq)
-  let j = 0
-  let near = 0
-  while j < n
-    if abs(freq[j] - 10e6) < abs(freq[near] - 10e6)
-      let near = j
-    end
-    let j = j + 1
-  end
   set impedance = failed
-  if abs(freq[near]/10e6 - 1) < 1e-6
-    let zin = mag(v(in)[near]/i(vin)[near])
-    set impedance = $&zin
+  set bandwidth = failed
+  if $op_valid > 0
+    let gain = real(i(vsense)/i(vin))
+    let const.gains[k] = gain[0]
+    let const.valid[k] = 1
+
+    let freq = real(frequency)
+    let n = length(freq)
+    let j = 0
+    let near = 0
+    while j < n
+      if abs(freq[j] - 10e6) < abs(freq[near] - 10e6)
+        let near = j
+      end
+      let j = j + 1
+    end
+    if abs(freq[near]/10e6 - 1) < 1e-6
+      let zin = mag(v(in)[near]/i(vin)[near])
+      set impedance = $&zin
+    end
+
+* first fall below -3 dB
+    let cross_scale = log10(freq)
+    let cross_wave = db(i(vsense))
+    let cross_wave = cross_wave - cross_wave[0]
+    let cross_other = cross_scale
+    let cross_level = -3
+.include CACE\{root\}/cace/crossing.spice
+    if $cross_found > 0
+      let edge = 10^cross_at/1e6
+      set bandwidth = $&edge
+    end
   end
   echo zin_ohm = $impedance
-
-* first fall below -3 dB, interpolated in log frequency
-  let rel = db(i(vsense))
-  let rel = rel - rel[0]
-  set bandwidth = failed
-  let j = 1
-  while j < n
-    if rel[j] <= -3
-      let m = j - 1
-      let part = (-3 - rel[m])/(rel[j] - rel[m])
-      let edge = 10^(log10(freq[m]) + part*(log10(freq[j]) - log10(freq[m])))/1e6
-      set bandwidth = $&edge
-      break
-    end
-    let j = j + 1
-  end
   echo bw_mhz = $bandwidth
   destroy all
 
 * Tian's two injections at codes 0 and 15, with the anode source quiet
   if (k = 0) | (k = 15)
-    alter @iin[acmag] = 0
-    alter @v.x1.vtian[acmag] = 1
-    ac dec 40 10k 2g
-    let vx = v(x1.tian_x)
-    let vy = v(x1.tian_y)
-    set voltage = $curplot
-    alter @v.x1.vtian[acmag] = 0
-    alter @i.x1.itian[acmag] = 1
-    ac dec 40 10k 2g
-    let vx = \{$voltage\}.vx
-    let vy = \{$voltage\}.vy
-    let iv = -i(v.x1.vtian)
-    let tloop = -(vx*(1 - iv) + iv*vy)/(vy*(1 + iv) - vx*iv)
-    let tgain = db(tloop)
-    let tphase = cph(tloop)*180/pi
     set margin = failed
-    if tgain[0] > 0
-      let n = length(tgain)
-      let j = 1
-      while j < n
-        if tgain[j] <= 0
-          let m = j - 1
-          let part = -tgain[m]/(tgain[j] - tgain[m])
-          let cross = tphase[m] + part*(tphase[j] - tphase[m])
-          let pm = 180 + cross
-          if pm <= 180
-            set margin = $&pm
-          end
-          break
-        end
-        let j = j + 1
-      end
+    if $op_valid > 0
+      alter @iin[acmag] = 0
+      alter @v.x1.vtian[acmag] = 1
+      alter @i.x1.itian[acmag] = 0
+      set tian_sweep = ( dec 10 10k 2g )
+      ac $tian_sweep
+.include CACE\{root\}/cace/tian.spice
+    else
+      echo no operating point within the rails: code $&k pass 0
     end
     echo pm_deg = $margin
     destroy all
@@ -205,14 +202,22 @@ while k < 17
   let k = k + 1
 end
 
-* no step at all leaves dnl undefined, a failed measure
-let lsb = (gains[15] - gains[0])/15
+* a code without a gain, or no step at all, leaves dnl undefined, a failed measure
+set lsb_ok = 0
+if (valid[0] > 0) & (valid[15] > 0)
+  let lsb = (gains[15] - gains[0])/15
+  if abs(lsb) > 0
+    set lsb_ok = 1
+  end
+end
 let k = 1
 while k < 16
   set step = failed
-  if abs(lsb) > 0
-    let dnl = (gains[k] - gains[k-1])/lsb - 1
-    set step = $&dnl
+  if $lsb_ok > 0
+    if (valid[k] > 0) & (valid[k-1] > 0)
+      let dnl = (gains[k] - gains[k-1])/lsb - 1
+      set step = $&dnl
+    end
   end
   echo dnl_lsb = $step
   let k = k + 1

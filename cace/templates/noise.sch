@@ -91,6 +91,11 @@ set num_threads=1
 * The code moves by alter on the pin sources, which keeps the parsed
 * circuit: a reset would read the extracted netlist again for every code.
 let supply = @vdd[dc]
+* A noise analysis writes only the vectors that the save list names, and
+* stops with no data when it names none of them.
+save i(vsense) i(vin) onoise_spectrum inoise_spectrum onoise_total inoise_total
+set op_blocks = ( x1 )
+set op_ports = ( in out g0 g1 g2 g3 vdd )
 
 let k = 0
 while k < 16
@@ -102,19 +107,26 @@ while k < 16
   alter vg2 dc = $&level
   let level = supply*(floor(k/8) - 2*floor(k/16))
   alter vg3 dc = $&level
-  noise v(nout) iin dec 50 1k 100meg
-  let line1 = inoise_total*1e9
-  let outnoise = onoise_total
-  echo in_rms_na = $&line1
-  echo $&line1 >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
-  set totals = $curplot
+.include CACE\{root\}/benches/op_check.spice
+  set input_na = failed
+  set output_na = failed
+  if $op_valid > 0
+    noise v(nout) iin dec 50 1k 100meg
+    let line1 = inoise_total*1e9
+    let outnoise = onoise_total
+    set input_na = $&line1
+    set totals = $curplot
 
 * output noise over the 1 kHz gain
-  ac lin 1 1k 1k
-  let gain = mag(i(vsense)/i(vin))
-  let line2 = \{$totals\}.outnoise/gain*1e9
-  echo in_rms_na = $&line2
-  echo $&line2 >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+    ac lin 1 1k 1k
+    let gain = mag(i(vsense)/i(vin))
+    let line2 = \{$totals\}.outnoise/gain*1e9
+    set output_na = $&line2
+  end
+  echo in_rms_na = $input_na
+  echo $input_na >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+  echo in_rms_na = $output_na
+  echo $output_na >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   destroy all
   let k = k + 1
 end

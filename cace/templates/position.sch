@@ -468,6 +468,10 @@ C {devices/code_shown.sym} -640 900 0 0 {name=control only_toplevel=false value=
 .control
 set num_threads=1
 
+save i(vend_a) i(vend_b) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8)
+set op_blocks = ( x1 x2 x3 x4 x5 x6 x7 x8 )
+set op_ports = ( in1 in2 in3 in4 in5 in6 in7 in8 n1 n2 n3 n4 n5 n6 n7 n8 g0 g1 g2 g3 vdd )
+set op_tran
 setplot const
 let pitch = 2/9
 let pass = 1
@@ -484,115 +488,131 @@ while pass < 3
     let count = 1
     let stop = first + 400e-9
   end
-  save i(vend_a) i(vend_b) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8)
-  tran 0.1n $&stop 0 50n
-  let t = time
-  let n = length(t)
+  set op_sweep = ( 0.1n $&stop 0 50n )
+.include CACE\{root\}/benches/op_check.spice
+  if $op_valid > 0
+    let t = time
+    let n = length(t)
 
-  let k = 1
-  let j = 0
-  while k <= count
+    let k = 1
+    let j = 0
+    while k <= count
 
 * window from lead ahead of the peak to lead ahead of the next one
-    let from = first + (k - 1)*spacing - lead
-    while j < n - 1 & t[j] < from
-      let j = j + 1
-    end
-    let base = j
-    let last = n - 1
-    if k < count
-      let last = base
-      while last < n - 1 & t[last + 1] < from + spacing
-        let last = last + 1
+      let from = first + (k - 1)*spacing - lead
+      while j < n - 1 & t[j] < from
+        let j = j + 1
       end
-    end
+      let base = j
+      let last = n - 1
+      if k < count
+        let last = base
+        while last < n - 1 & t[last + 1] < from + spacing
+          let last = last + 1
+        end
+      end
 
 * largest excursion of each end current from its baseline, at the vertex of
 * the parabola through the extreme sample and its neighbours
-    let ends = vector(2)
-    let found = 1
-    let w = 0
-    while w < 2
-      if w = 0
-        let wave = i(vend_a)
-      else
-        let wave = i(vend_b)
-      end
-      if last - base < 2
-        let found = 0
-        break
-      end
-      let span = t[base,last]
-      let part = wave[base,last] - wave[base]
-      let sense = 1
-      if abs(vecmin(part)) > vecmax(part)
-        let sense = -1
-        let part = -part
-      end
-      let top = vecmax(part)
-      let m = 0
-      while part[m] < top
-        let m = m + 1
-      end
-      let peak = top
-      if m > 0 & m < length(part) - 1
-        let d01 = (part[m] - part[m-1])/(span[m] - span[m-1])
-        let d12 = (part[m+1] - part[m])/(span[m+1] - span[m])
-        let curve = (d12 - d01)/(span[m+1] - span[m-1])
-        if curve < 0
-          let at = (span[m-1] + span[m])/2 - d01/(2*curve)
-          let peak = part[m-1] + d01*(at - span[m-1]) + curve*(at - span[m-1])*(at - span[m])
+      let ends = vector(2)
+      let found = 1
+      let w = 0
+      while w < 2
+        if w = 0
+          let wave = i(vend_a)
+        else
+          let wave = i(vend_b)
         end
+        if last - base < 2
+          let found = 0
+          break
+        end
+        let span = t[base,last]
+        let part = wave[base,last] - wave[base]
+        let sense = 1
+        if abs(vecmin(part)) > vecmax(part)
+          let sense = -1
+          let part = -part
+        end
+        let top = vecmax(part)
+        let m = 0
+        while part[m] < top
+          let m = m + 1
+        end
+        let peak = top
+        if m > 0 & m < length(part) - 1
+          let d01 = (part[m] - part[m-1])/(span[m] - span[m-1])
+          let d12 = (part[m+1] - part[m])/(span[m+1] - span[m])
+          let curve = (d12 - d01)/(span[m+1] - span[m-1])
+          if curve < 0
+            let at = (span[m-1] + span[m])/2 - d01/(2*curve)
+            let peak = part[m-1] + d01*(at - span[m-1]) + curve*(at - span[m-1])*(at - span[m])
+          end
+        end
+        let ends[w] = sense*peak
+        let w = w + 1
       end
-      let ends[w] = sense*peak
-      let w = w + 1
-    end
 
 * position against the ideal place, node 1 nearest end A
-    set error = failed
-    if found = 1 & ends[0] + ends[1] <> 0
-      let position = (ends[0] - ends[1])/(ends[0] + ends[1])
-      if pass = 1
-        let ideal = (9 - 2*k)/9
-      else
-        let total = weight1 + weight2 + weight3 + weight4 + weight5 + weight6 + weight7 + weight8
-        let moment = 7*weight1 + 5*weight2 + 3*weight3 + weight4 - weight5 - 3*weight6 - 5*weight7 - 7*weight8
-        let ideal = moment/(9*total)
+      set error = failed
+      if found = 1 & ends[0] + ends[1] <> 0
+        let position = (ends[0] - ends[1])/(ends[0] + ends[1])
+        if pass = 1
+          let ideal = (9 - 2*k)/9
+        else
+          let total = weight1 + weight2 + weight3 + weight4 + weight5 + weight6 + weight7 + weight8
+          let moment = 7*weight1 + 5*weight2 + 3*weight3 + weight4 - weight5 - 3*weight6 - 5*weight7 - 7*weight8
+          let ideal = moment/(9*total)
+        end
+        let offset = (position - ideal)/pitch*100
+        set error = $&offset
       end
-      let offset = (position - ideal)/pitch*100
-      set error = $&offset
+      if pass = 1
+        echo err_pct_pitch = $error
+        echo $error >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+      else
+        echo centroid_err_pct_pitch = $error
+        echo \\\"\\\\\\\"\\\\\\\"\\\" $error >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+      end
+      let k = k + 1
     end
-    if pass = 1
-      echo err_pct_pitch = $error
-      echo $error >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
-    else
-      echo centroid_err_pct_pitch = $error
-      echo \\\"\\\\\\\"\\\\\\\"\\\" $error >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
-    end
-    let k = k + 1
-  end
 
 * least distance of any network node from the output range, none when the
 * transient stopped
-  if pass = 2
-    set room = failed
-    let least = high - low
-    foreach node n1 n2 n3 n4 n5 n6 n7 n8
-      let level = v($node)
-      let margin = vecmin(level) - low
-      if high - vecmax(level) < margin
-        let margin = high - vecmax(level)
+    if pass = 2
+      set room = failed
+      let least = high - low
+      foreach node n1 n2 n3 n4 n5 n6 n7 n8
+        let level = v($node)
+        let margin = vecmin(level) - low
+        if high - vecmax(level) < margin
+          let margin = high - vecmax(level)
+        end
+        if margin < least
+          let least = margin
+        end
       end
-      if margin < least
-        let least = margin
+      if n > 2
+        let least = least*1000
+        set room = $&least
       end
+      echo headroom_mv = $room
+      echo \\\"\\\\\\\"\\\\\\\"\\\" \\\"\\\\\\\"\\\\\\\"\\\" $room >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
     end
-    if n > 2
-      let least = least*1000
-      set room = $&least
+  else
+    if pass = 1
+      let k = 1
+      while k <= count
+        echo err_pct_pitch = failed
+        echo failed >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+        let k = k + 1
+      end
+    else
+      echo centroid_err_pct_pitch = failed
+      echo \\\"\\\\\\\"\\\\\\\"\\\" failed >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+      echo headroom_mv = failed
+      echo \\\"\\\\\\\"\\\\\\\"\\\" \\\"\\\\\\\"\\\\\\\"\\\" failed >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
     end
-    echo headroom_mv = $room
-    echo \\\"\\\\\\\"\\\\\\\"\\\" \\\"\\\\\\\"\\\\\\\"\\\" $room >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   end
   destroy all
   let pass = pass + 1

@@ -77,7 +77,9 @@ N 1020 30 1020 50 {lab=GND}
 C {devices/gnd.sym} 1020 50 0 0 {name=l9 lab=GND}
 C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value="
 * Bin each device on its finger width W/nf, as in the extracted netlist.
-.option wnflag=1
+* keepopinfo writes the operating point of each ac sweep into a plot of its
+* own, which the operating-point check reads.
+.option wnflag=1 keepopinfo
 .param code = 0
 .control
 set num_threads=1
@@ -85,6 +87,11 @@ set num_threads=1
 * psrr = 20 log10(abs(G) / (abs(I(OUT)/V(VDD)) * 1 kohm)) at 1 MHz, from one
 * run with the anode source and one with the supply, at every code
 let supply = @vdd[dc]
+save i(vsense) i(vin) v(vdd)
+set op_blocks = ( x1 )
+set op_ports = ( in out g0 g1 g2 g3 vdd )
+set op_ac
+set op_sweep = ( lin 1 1meg 1meg )
 setplot const
 let measured = vector(2)
 let k = 0
@@ -97,26 +104,28 @@ while k < 16
   alter vg2 dc = $&level
   let level = supply*(floor(k/8) - 2*floor(k/16))
   alter vg3 dc = $&level
-
   alter @iin[acmag] = 1
   alter @vdd[acmag] = 0
-  ac lin 1 1meg 1meg
-  let const.measured[0] = mag(i(vsense)/i(vin))
-  destroy all
-
-  alter @iin[acmag] = 0
-  alter @vdd[acmag] = 1
-  ac lin 1 1meg 1meg
-  let const.measured[1] = mag(i(vsense)/v(vdd))
-  destroy all
-
-  let gain = measured[0]
-  let admittance = measured[1]
+.include CACE\{root\}/benches/op_check.spice
   set rejection = failed
-  if (gain > 0) & (admittance > 0)
-    let psrr = 20*log10(gain/(admittance*1e3))
-    set rejection = $&psrr
+  if $op_valid > 0
+    let const.measured[0] = mag(i(vsense)/i(vin))
+    destroy all
+
+    alter @iin[acmag] = 0
+    alter @vdd[acmag] = 1
+    ac lin 1 1meg 1meg
+    let const.measured[1] = mag(i(vsense)/v(vdd))
+    destroy all
+
+    let gain = measured[0]
+    let admittance = measured[1]
+    if (gain > 0) & (admittance > 0)
+      let psrr = 20*log10(gain/(admittance*1e3))
+      set rejection = $&psrr
+    end
   end
+  destroy all
   echo psrr_db = $rejection
   echo $rejection >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   let k = k + 1

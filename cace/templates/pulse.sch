@@ -90,6 +90,11 @@ set num_threads=1
 * The code moves by alter on the pin sources, which keeps the parsed
 * circuit: a reset would read the extracted netlist again for every code.
 let supply = @vdd[dc]
+save i(vin) i(vsense)
+set op_blocks = ( x1 )
+set op_ports = ( in out g0 g1 g2 g3 vdd )
+set op_tran
+set op_sweep = ( 0.5n 120n )
 
 * the delays live in the const plot, which destroy all keeps
 setplot const
@@ -105,78 +110,82 @@ while k < 16
   alter vg2 dc = $&level
   let level = supply*(floor(k/8) - 2*floor(k/16))
   alter vg3 dc = $&level
-  tran 0.5n 120n
-  let t = time
-  let n = length(t)
-
-* rest at 10 ns, where the input is below 1e-9 of its peak
-  let rest = 0
-  while t[rest] < 10e-9
-    let rest = rest + 1
-  end
-  let ein = i(vin) - i(vin)[rest]
-  let eout = i(vsense) - i(vsense)[rest]
-
-* input (w = 0) and output (w = 1): peak and the 50 % point of the rise
-  let peaks = vector(2)
-  let edges = vector(2)
-  let found = 1
-  let w = 0
-  while w < 2
-    if w = 0
-      let wave = ein
-    else
-      let wave = eout
-    end
-
-* samples ahead of rest do not count
-    let s = 0
-    while s < rest
-      let wave[s] = 0
-      let s = s + 1
-    end
-    let top = vecmax(wave)
-    let m = rest
-    while wave[m] < top
-      let m = m + 1
-    end
-
-* vertex of the parabola through the greatest sample and its neighbours
-    let peak = top
-    if m > 0 & m < n - 1
-      let d01 = (wave[m] - wave[m-1])/(t[m] - t[m-1])
-      let d12 = (wave[m+1] - wave[m])/(t[m+1] - t[m])
-      let curve = (d12 - d01)/(t[m+1] - t[m-1])
-      if curve < 0
-        let at = (t[m-1] + t[m])/2 - d01/(2*curve)
-        let peak = wave[m-1] + d01*(at - t[m-1]) + curve*(at - t[m-1])*(at - t[m])
-      end
-    end
-    let peaks[w] = peak
-
-* first rise through half the peak after rest, interpolated
-    if peak > 0
-      let half = peak/2
-      let j = rest + 1
-      while wave[j] < half
-        let j = j + 1
-      end
-      let part = (half - wave[j-1])/(wave[j] - wave[j-1])
-      let edges[w] = t[j-1] + part*(t[j] - t[j-1])
-    else
-      let found = 0
-    end
-    let w = w + 1
-  end
-
+.include CACE\{root\}/benches/op_check.spice
   set error = failed
   set delay = failed
-  if found = 1
-    let ratio = 100*((peaks[1]/peaks[0])/((8 + k)/16) - 1)
-    let lag = (edges[1] - edges[0])*1e9
-    set error = $&ratio
-    set delay = $&lag
-    let delays[k] = lag
+  if $op_valid > 0
+    let t = time
+    let n = length(t)
+
+* rest at 10 ns, where the input is below 1e-9 of its peak
+    let rest = 0
+    while t[rest] < 10e-9
+      let rest = rest + 1
+    end
+    let ein = i(vin) - i(vin)[rest]
+    let eout = i(vsense) - i(vsense)[rest]
+
+* input (w = 0) and output (w = 1): peak and the 50 % point of the rise
+    let peaks = vector(2)
+    let edges = vector(2)
+    let found = 1
+    let w = 0
+    while w < 2
+      if w = 0
+        let wave = ein
+      else
+        let wave = eout
+      end
+
+* samples ahead of rest do not count
+      let s = 0
+      while s < rest
+        let wave[s] = 0
+        let s = s + 1
+      end
+      let top = vecmax(wave)
+      let m = rest
+      while wave[m] < top
+        let m = m + 1
+      end
+
+* vertex of the parabola through the greatest sample and its neighbours
+      let peak = top
+      if m > 0 & m < n - 1
+        let d01 = (wave[m] - wave[m-1])/(t[m] - t[m-1])
+        let d12 = (wave[m+1] - wave[m])/(t[m+1] - t[m])
+        let curve = (d12 - d01)/(t[m+1] - t[m-1])
+        if curve < 0
+          let at = (t[m-1] + t[m])/2 - d01/(2*curve)
+          let peak = wave[m-1] + d01*(at - t[m-1]) + curve*(at - t[m-1])*(at - t[m])
+        end
+      end
+      let peaks[w] = peak
+
+* first rise through half the peak after rest, interpolated
+      if peak > 0
+        let half = peak/2
+        let j = rest + 1
+        while wave[j] < half
+          let j = j + 1
+        end
+        let part = (half - wave[j-1])/(wave[j] - wave[j-1])
+        let edges[w] = t[j-1] + part*(t[j] - t[j-1])
+      else
+        let found = 0
+      end
+      let w = w + 1
+    end
+
+    if found = 1
+      let ratio = 100*((peaks[1]/peaks[0])/((8 + k)/16) - 1)
+      let lag = (edges[1] - edges[0])*1e9
+      set error = $&ratio
+      set delay = $&lag
+      let delays[k] = lag
+    else
+      let lost = lost + 1
+    end
   else
     let lost = lost + 1
   end

@@ -100,27 +100,37 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 .control
 set num_threads=1
 
-* nodes start at 0 V (uic), so no operating point hides a dead bias
+* nodes start at 0 V (uic), so no operating point hides a dead bias, and
+* the check reads every net at the end of the ramp
+save v(in) i(vdd)
+set op_blocks = ( x1 )
+set op_ports = ( in out g0 g1 g2 g3 vdd )
+set op_last
 let pass = 1
 while pass < 3
   if pass = 1
-    tran 10n 21u uic
+    set op_sweep = ( 10n 21u uic )
   else
     alterparam ramp = 1m
     reset
-    tran 1u 1020u uic
+    set op_sweep = ( 1u 1020u uic )
   end
-  let last = length(time) - 1
-  let vin = v(in)
-  let supply = -i(vdd)*1e6
-  let vend = vin[last]
-  let iend = supply[last]
-  let settled = 0
-  if vend >= 0.2 & vend <= 0.7 & iend > iddfloor
-    let settled = 1
+.include CACE\{root\}/benches/op_check.spice
+  set state = failed
+  if $op_valid > 0
+    let last = length(time) - 1
+    let vin = v(in)
+    let supply = -i(vdd)*1e6
+    let vend = vin[last]
+    let iend = supply[last]
+    let settled = 0
+    if vend >= 0.2 & vend <= 0.7 & iend > iddfloor
+      let settled = 1
+    end
+    set state = $&settled
   end
-  echo settled = $&settled
-  echo $&settled >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+  echo settled = $state
+  echo $state >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
   destroy all
   let pass = pass + 1
 end

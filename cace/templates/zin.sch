@@ -72,7 +72,9 @@ N 1020 30 1020 50 {lab=GND}
 C {devices/gnd.sym} 1020 50 0 0 {name=l8 lab=GND}
 C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value="
 * Bin each device on its finger width W/nf, as in the extracted netlist.
-.option wnflag=1
+* keepopinfo writes the operating point of each ac sweep into a plot of its
+* own, which the operating-point check reads.
+.option wnflag=1 keepopinfo
 .param code = 0
 .param at_peak = 0
 .control
@@ -81,6 +83,11 @@ set num_threads=1
 * The code moves by alter on the pin sources, which keeps the parsed
 * circuit: a reset would read the extracted netlist again for every code.
 let supply = @vdd[dc]
+save v(in) i(vin)
+set op_blocks = ( x1 )
+set op_ports = ( in out g0 g1 g2 g3 vdd )
+set op_ac
+set op_sweep = ( lin 1 10meg 10meg )
 
 * impedance at 10 MHz, every code, at rest and then with the anode's peak
 * current sunk as DC
@@ -100,10 +107,14 @@ while pass < 2
     alter vg2 dc = $&level
     let level = supply*(floor(k/8) - 2*floor(k/16))
     alter vg3 dc = $&level
-    ac lin 1 10meg 10meg
-    let zin = mag(v(in)/i(vin))
-    echo zin_ohm = $&zin
-    echo $&zin >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.include CACE\{root\}/benches/op_check.spice
+    set impedance = failed
+    if $op_valid > 0
+      let zin = mag(v(in)/i(vin))
+      set impedance = $&zin
+    end
+    echo zin_ohm = $impedance
+    echo $impedance >> CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
     destroy all
     let k = k + 1
   end

@@ -52,44 +52,15 @@ Iquiet  VSS   OUT   dc {fake_iq}
 * supply load
 Rsupply VDD   VSS   {fake_rsupply} noisy=0
 
-* the nets of the schematic that the gain bench checks against the rails:
-* VBNF sits at fake_vnet at code fake_netcode and at half the supply at every
-* other code, and the others sit at VSS through 1 kohm each
-Bvbnf   vbnf  VSS   V = (abs(V(code) - fake_netcode) < 0.5) ? fake_vnet : V(VDD,VSS)/2
-Rvbp    vbp   VSS   1k noisy=0
-Rvbn    vbn   VSS   1k noisy=0
-Rsu     su    VSS   1k noisy=0
-Rnrs    nrs   VSS   1k noisy=0
-Rx      x     VSS   1k noisy=0
-Rvblr   vblr  VSS   1k noisy=0
-Rvbl    vbl   VSS   1k noisy=0
-Rxz     xz    VSS   1k noisy=0
-Rd1     d1    VSS   1k noisy=0
-Rvbbr   vbbr  VSS   1k noisy=0
-Rvbb    vbb   VSS   1k noisy=0
-Rvc     vc    VSS   1k noisy=0
-Rpi     pi    VSS   1k noisy=0
-Rpb     pb    VSS   1k noisy=0
-Rp0     p0    VSS   1k noisy=0
-Rp1     p1    VSS   1k noisy=0
-Rp2     p2    VSS   1k noisy=0
-Rp3     p3    VSS   1k noisy=0
-Rc0     c0    VSS   1k noisy=0
-Rc1     c1    VSS   1k noisy=0
-Rc2     c2    VSS   1k noisy=0
-Rc3     c3    VSS   1k noisy=0
-Rg0t    g0t   VSS   1k noisy=0
-Rg1t    g1t   VSS   1k noisy=0
-Rg2t    g2t   VSS   1k noisy=0
-Rg3t    g3t   VSS   1k noisy=0
-Rg0b    g0b   VSS   1k noisy=0
-Rg1b    g1b   VSS   1k noisy=0
-Rg2b    g2b   VSS   1k noisy=0
-Rg3b    g3b   VSS   1k noisy=0
-Rvk     vk    VSS   1k noisy=0
-Rkb     kb    VSS   1k noisy=0
-Rk0     k0    VSS   1k noisy=0
-Rk1     k1    VSS   1k noisy=0
-Rk2     k2    VSS   1k noisy=0
-Rk3     k3    VSS   1k noisy=0
+* the inner nets of the schematic that every bench checks against the rails:
+* VBNF sits at fake_vnet at code fake_netcode, or at every code when
+* fake_netall is 1, and at half the supply otherwise. VBN holds two points
+* when fake_bistable is 1: plain Newton from 0 V reaches 5 V, off the upper
+* rail, and gmin stepping reaches 0.52 V; else it sits at VSS through 1 kohm.
+* The square is written as a product: written with ^, gmin stepping under
+* ngbehavior=hsa, which the runs set, stayed at 5 V in a run here.
+* tests/benches.test adds a 1 kohm resistor to VSS ahead of .ends for every
+* other net that benches/op_check.spice checks.
+Bvbnf   vbnf  VSS   V = ((fake_netall > 0.5) || (abs(V(code) - fake_netcode) < 0.5)) ? fake_vnet : V(VDD,VSS)/2
+Bvbn    vbn   VSS   I = (fake_bistable > 0.5) ? 1e-9*((V(vbn,VSS) - 5) + 5.5*exp(-(V(vbn,VSS) - 0.5)*(V(vbn,VSS) - 0.5)/0.0025)) : V(vbn,VSS)/1000
 .ends
