@@ -4,8 +4,13 @@
 * cross_wave falls through cross_level between two points of cross_scale. The
 * cubic through the four points around them, two each side where the sweep
 * has them, places the crossing by bisection, and cross_read is the cubic
-* through cross_other at that place. A cubic on 10 points a decade reads a
-* -3 dB edge or a phase within 0.01 % of a sweep of 200 points a decade.
+* through cross_other at that place. On the extracted block at tt, code 0, the
+* phase margin read on 10 points a decade was 45.2329 deg against 45.2338 deg
+* on 40. A resonance between two points bends the cubic: the stand-in of
+* tests loop-1.3 and loop-1.4 read 131 and 133 deg against 114.6 and 116.2 deg
+* by hand, so cace/tian.spice sweeps the two points around the fall again.
+* cross_j is the index of the first point at or below the level. Where
+* cross_shift is set, the four points start that many points later.
 * cross_found is 0 when cross_wave starts at or below the level or never
 * reaches it, or the sweep has fewer than four points.
 set cross_found = 0
@@ -20,6 +25,9 @@ end
 if (cross_j < cross_n) & (cross_n >= 4)
   if cross_wave[0] > cross_level
     let cross_first = cross_j - 2
+    if $?cross_shift
+      let cross_first = cross_first + $cross_shift
+    end
     if cross_first < 0
       let cross_first = 0
     end

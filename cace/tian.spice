@@ -2,18 +2,16 @@
 * tian.spice   phase margin of the loop by Tian's two injections
 * ==============================================================================
 * Tian, Visvanathan, Hantgan and Kundert, Striving for small-signal stability.
-* Run 1 drives the series source Vtian (tian_y minus tian_x), run 2 the
-* shunt source Itian into tian_x; benches/loop.tcl places both in cell x1.
-* The current plot holds run 1 over the sweep tian_sweep, with Vtian at AC
-* magnitude 1 and Itian at 0, and every other AC source at 0. These lines run
-* run 2 over the same sweep, and then both runs again over 11 linear points
-* between the two points of tian_sweep around the first fall of the loop gain
-* through 0 dB, so that a resonance between two coarse points cannot bend
-* the cubic that reads the phase there. margin is the phase margin in degrees
-* at the first fall, or failed when the gain starts at or below 0 dB, never
-* falls through it, or the phase there is above 0 deg (positive feedback).
-* The round counter is a string variable, since a vector stays in the plot
-* that made it and each ac makes a new one.
+* Vtian is the series source (tian_y minus tian_x) and Itian the shunt source
+* into tian_x, both placed in x1 by benches/loop.tcl. The current plot must
+* hold run 1 over tian_sweep (Vtian at AC magnitude 1, every other AC source
+* at 0). Where the cubics through the four points one point earlier and one
+* later read the phase more than 0.05 deg apart, both runs are repeated over
+* 11 linear points across the first fall through 0 dB, so a resonance between
+* two coarse points cannot bend the cubic. margin stays failed when the gain never falls through 0 dB from
+* above or the phase there is above 0 deg.
+* The round counter is a string, since a vector stays in the plot that made
+* it and each ac makes a new plot.
 set margin = failed
 set tian_now = ( $tian_sweep )
 set tian_round = 0
@@ -44,6 +42,25 @@ while $tian_round < 2
 .include CACE{root}/cace/crossing.spice
   if $cross_found = 0
     break
+  end
+
+* cubics one point earlier and later within 0.05 deg: the coarse read stands
+  if $tian_round = 0
+    let tian_read = cross_read
+    let tian_spread = 0
+    foreach tian_shift -1 1
+      set cross_shift = $tian_shift
+.include CACE{root}/cace/crossing.spice
+      let tian_gap = abs(cross_read - tian_read)
+      if tian_gap > tian_spread
+        let tian_spread = tian_gap
+      end
+    end
+    unset cross_shift
+    let cross_read = tian_read
+    if tian_spread < 0.05
+      break
+    end
   end
   let tian_low = 10^cross_scale[cross_j - 1]
   let tian_high = 10^cross_scale[cross_j]
