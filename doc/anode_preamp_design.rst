@@ -186,8 +186,8 @@ codes 0 and 15 keeps 45.5 deg or more in every sample.
 The mc bench keeps one sample's mismatch by changing the code with ``alter`` on the pin sources, and it
 revisits code 0 at the end. The repeated gain agrees to 0 ppm in every sample. Cin sits ahead of the input
 sense source, so one AC sweep gives zin at 10 MHz, the bandwidth and the gain at 1 kHz, from which dnl is
-formed. The sweep has 25 points a decade, which reads a one-pole fall about 0.3 % low against the ac bench's
-50. The mc bench judges zin at rest only. The limits that ok is judged against are written into the deck by
+formed. The sweep has 10 points a decade, and the phase margin at codes 0 and 15 comes from Tian's two
+injections as in the loop bench (section 8.2). The mc bench judges zin at rest only. The limits that ok is judged against are written into the deck by
 the bench generator from the locked limits file.
 
 The position bench finds the chain itself short of the stretch row. An ideal block on the 6.6 kohm, 60 fF chain
@@ -207,9 +207,135 @@ which solution ngspice returns depends on the host's rounding. Since commit 192c
 two points per code as separate operating points, checks every net of the schematic against the rails with
 0.3 V of margin, and solves a point that is off them again: by dynamic gmin stepping without the plain Newton
 run, by spice3 gmin stepping in 30 steps and by source stepping. A code with a point still off the rails
-prints failed. The other benches take the operating point that ngspice returns (pending row
-design:op:rail-check), and res_high_po filters would remove the cause at 10 nA more noise (pending row
-design:op:res-xhigh-solutions).
+prints failed. Since commit 0b4327f every bench runs this check (section 8), and res_high_po filters would
+remove the cause at 10 nA more noise (pending row design:op:res-xhigh-solutions).
 
 Sign-off runs on the KLU solver, which made the benches three to five times faster with the same figures. The
 noise deck keeps the sparse solver, because ngspice runs ``.noise`` on it only.
+
+8 Operating-point check and bench cost
+======================================
+
+8.1 Operating-point check
+-------------------------
+
+Every bench (zin, ac, gain, noise, idd, startup, pulse, psrr, loop, mc and position) runs its analysis through the
+control lines of ``cace/op_check.spice``, which the bench generator writes into each deck. The generator takes the
+inner nets of anode_preamp from the schematic netlist, so a net added to the schematic is checked as well. Every
+inner net of each block instance and every net on its pins must lie within 0.3 V beyond ground and VDD at the
+point that the analysis starts from. That point is the operating point of an AC or noise sweep, the first sample
+of a transient, and the last sample of a start-up ramp, which starts from 0 V. A point off the rails is solved
+again by dynamic gmin stepping without the plain Newton run, by spice3 gmin stepping in 30 steps and by source
+stepping. The figures of a point that is still off the rails print failed, and ``benches/loop.tcl`` names the
+code of such a point in its error. The start-up bench tries once, because its ramp is the test. A net that the
+netlist lacks voids the run through ngspice's error on the missing vector.
+
+The tests of the check are listed in the following table.
+
+==================================================================  ====================================
+Case                                                                Test
+==================================================================  ====================================
+a net 10 mV above VDD + 0.3 V, every bench: every figure fails      rail-1.1
+the same net 10 mV inside the rail: no figure fails                 rail-1.2
+10 mV past and inside the lower rail, in an AC and a transient      rail-1.3
+every block of the position bench is checked                        rail-1.4
+one attempt in the start-up bench                                   rail-1.5
+a first solution off the rails that the second attempt mends        rail-2.1 (gain, zin and pulse)
+a point that no attempt mends                                       gain-2.6, rail-1.1
+a stand-in without one of the checked nets                          rail-3.1, rail-3.2
+the net list read from the netlist, a net added, unreadable input   gen-4.1 to gen-4.7
+==================================================================  ====================================
+
+8.2 Analysis points
+-------------------
+
+The mc and loop benches read the bandwidth and the phase margin on the cubic through the four points around the
+first fall (``cace/crossing.spice``), so their sweeps have 10 points a decade. On the extracted block at tt, code
+0, the phase margin read this way on 10 points a decade was 45.2329 deg, against 45.2338 deg on 40. A resonance
+between two points bends the cubic. Where the cubics one point earlier and one point later read the phase more
+than 0.05 deg apart, Tian's two runs are therefore repeated over 11 linear points across the fall
+(``cace/tian.spice``, tests loop-1.3, loop-1.4 and loop-1.10). No code, corner or sample of the extracted block
+needed the repeat in the sign-off step of ``.ci/run`` at commit 9063e4f. Every deck saves only the vectors that
+it reads, because each lookup in a plot of the whole extracted netlist is slow.
+
+8.3 Cost
+--------
+
+The core time of each bench on the extracted block is listed in the following table. It comes from the sign-off
+step of ``.ci/run`` on a clean clone of commit 9063e4f, on 2 cores of this machine (``taskset -c 0,1``, empty
+HOME). Each run is one single-threaded ngspice process and two ran at a time, so the time from the first to the
+last file of a run's folder is its core time. The mc row gives the mean of the 40 samples at each corner. The
+last column is the same sum from a sign-off run of the tree at 63b6b59 on 8 cores of this machine, eight runs at
+a time.
+
+========  ==================================================  =====  ==========  ==========  ==========  =========  ======  =======
+Bench     Analyses per corner                                 tt     ss_lv_cold  ss_lv_hot   ff_hv_cold  ff_hv_hot  Sum     63b6b59
+========  ==================================================  =====  ==========  ==========  ==========  =========  ======  =======
+zin       32 AC points at 10 MHz (16 codes, rest and peak)    8.3    28.2        15.7        12.1        7.1        71      85
+ac        16 AC sweeps, 1 kHz to 1 GHz, 50 a decade           16.8   21.4        22.4        22.8        17.0       101     165
+gain      32 operating points (16 codes, +1 and -1 uA)        7.0    19.4        13.0        6.5         4.9        51      80
+noise     16 noise sweeps, 1 kHz to 100 MHz, 50 a decade      119.6  186.3       183.3       98.2        97.4       685     646
+idd       16 operating points                                 7.8    15.0        9.4         4.9         3.3        40      29
+loop      64 AC sweeps, 10 kHz to 2 GHz, 10 a decade          47.9   87.5        62.0        53.7        53.6       305     467
+startup   2 transients from 0 V (1 us and 1 ms ramps)         19.3   26.3        19.0        20.7        18.0       103     144
+pulse     16 transients of 120 ns                             34.6   34.8        35.6        28.7        31.4       165     314
+psrr      32 AC points at 1 MHz                               7.4    19.1        12.3        9.8         5.8        55      89
+mc        per sample 17 AC sweeps, 1 kHz to 1 GHz, and 4      -      21.3        13.7        -           -          1400    3235
+          Tian sweeps, 10 kHz to 2 GHz, 10 a decade
+position  2 transients of 8 blocks (7.5 us and 0.5 us)        200.6  241.5       226.7       264.2       205.9      1139    1067
+total                                                                                                               4114    6320
+========  ==================================================  =====  ==========  ==========  ==========  =========  ======  =======
+
+Every bench costs most at the low-voltage corners. At ss_lv_cold, plain Newton fails on the extracted block and
+dynamic gmin stepping follows, so one operating point takes about 300 iterations against about 25 at tt and the
+ff corners. These counts come from ``rusage totiter`` after two operating points (codes 0 and 15) on the sign-off
+headers and the extracted netlist, in runs on this machine before commit 0b4327f.
+
+The steps of the same ``.ci/run`` are listed in the following table. The whole run took 2338 s, against 3864 s at
+2f3085e on the same 2 cores.
+
+=======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
+Step     home  netlist  benches  fresh  tables  layout  test  signoff  predict  netnoise  pending  total
+=======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
+Time, s  0     0        2        0      56      3       110   2122     42       0         0        2338
+=======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
+
+The install step took 3 s.
+
+8.4 Figures against the previous benches
+----------------------------------------
+
+The worst figure of each row from the sign-off step of ``.ci/run`` at commit 9063e4f is listed in the following
+table against a sign-off run of the tree at 63b6b59 on 8 cores of this machine. Every row agrees to the digits
+that the earlier figures were recorded with.
+
+=============  ==========  ==========  ==========
+Row            63b6b59     9063e4f     Corner
+=============  ==========  ==========  ==========
+zin            450.5       450.5       ss_lv_cold
+bw             63.25       63.25       ss_lv_cold
+dnl            -0.00602    -0.0060188  ff_hv_cold
+gain_law       0.94219     0.94219     ff_hv_hot
+gain_error     -5.832      -5.8319     ff_hv_hot
+noise          196.283     196.283     ss_lv_hot
+idd            286.059     286.06      ff_hv_hot
+stability      44.447      44.447      ff_hv_cold
+startup        1           1           all
+out_quiescent  3.7715      3.7715      ss_lv_cold
+pulse_gain     11.142      11.142      ss_lv_hot
+peaking        2.760       2.7603      tt
+psrr           40.104      40.104      ss_lv_cold
+delay_spread   0.0500      0.050018    ss_lv_cold
+mc_yield       0           0           both
+mc_stability   45.513      45.51       ss_lv_hot
+position       -47.41      -47.408     ff_hv_hot
+area           37187       37187       layout
+=============  ==========  ==========  ==========
+
+The mc and loop benches changed their analysis points, so both were also run at one point in both versions on the
+same header and extracted netlist, those of the sign-off step at 9063e4f (``tclsh benches/loop.tcl loop`` and
+``tclsh benches/loop.tcl mc`` in the two trees). The loop bench at ff_hv_cold gives the 32 phase margins of
+63b6b59 within 0.002 deg. The mc bench at ss_lv_cold, sample 1, gives the same zin (124.262 ohm) and dnl
+(-0.164 LSB), a least bandwidth 0.14 % higher (66.829 against 66.738 MHz, where the previous linear reading on
+25 points a decade read a one-pole fall about 0.3 % low), and phase margins within 0.005 deg (61.671 and 61.538
+deg).

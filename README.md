@@ -71,11 +71,11 @@ The folders are listed in the following table.
 | `sizing/`   | gm/ID sizing tool, its specs and the committed tables (generated)       |
 | `xschem/`   | block schematic and symbol                                             |
 | `netlist/`  | LVS netlist written by `make netlist` (generated, committed)            |
-| `cace/`     | testbench templates with CACE placeholders and the bench generator     |
-| `benches/`  | ngspice decks written by `make benches` (generated, committed), and `loop.tcl`, which places the Tian probe for the loop and mc benches |
+| `cace/`     | testbench templates with CACE placeholders, the bench generator, and the control lines that it writes into every deck: the operating-point check against the rails (`op_check.spice`), the crossing on a cubic (`crossing.spice`) and Tian's loop probe (`tian.spice`) |
+| `benches/`  | ngspice decks written by `make benches` (generated, committed), among them `op_check.spice` with the cell's nets, and `loop.tcl`, which places the Tian probe for the loop and mc benches |
 | `runner/`   | the plain-ngspice runner that stands in for CACE, and the characterisation report |
 | `views/`    | datasheet generator and its plot decks                                  |
-| `sim/`      | design probes that are not specification benches, and the study's decks (`sim/study/`) |
+| `sim/`      | design probes that are not specification benches, the study's decks (`sim/study/`), and `spice.tcl`, the Tcl library of the limits file's corners, the ngspice raw reader and the ngspice log check |
 | `layout/`   | Magic Tcl layout generator                                              |
 | `signoff/`  | sign-off configuration, locked limits and `pending`                     |
 | `doc/`      | design notes, the design review table, the generated datasheet and characterisation report |
