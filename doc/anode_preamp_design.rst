@@ -300,7 +300,9 @@ Step     home  netlist  benches  fresh  tables  layout  test  signoff  predict  
 Time, s  0     0        2        0      56      3       110   2122     42       0         0        2338
 =======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
 
-The install step took 3 s.
+The install step took 3 s. A second run on a clean clone of commit 2313d6e, which changes only the documents and
+the pending list, took 2741 s on the same 2 cores (sign-off 2501 s, tests 130 s) with the same figures, so the
+run time varies by about 17 % from run to run on this machine.
 
 8.4 Figures against the previous benches
 ----------------------------------------

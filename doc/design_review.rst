@@ -44,10 +44,10 @@ R9     ss_lv_cold, code 8: a standard-VT gate      medium    legs switched at th
        switch of 50 to 174 kohm puts a pole at 24            ground, mirror L = 0.5 um                       delay_spread row (pulse bench, 0.05 ns)
        to 84 MHz
 R10    CI time budget undercounts runs and fault   medium    .ci/run prints the wall time of each step;      .ci/run at 9063e4f on 2 cores: 2338 s in
-       entries                                               sign-off runs on KLU and steps the code by      all, sign-off 2122 s (3864 s and 3673 s
-                                                             alter; position at code 8 in one transient;     at 2f3085e); each bench's cost per corner
-                                                             mc and loop on 10 points a decade, read on a    in the design notes, section 8.3
-                                                             cubic; every deck saves only what it reads
+       entries                                               sign-off runs on KLU and steps the code by      all, sign-off 2122 s, and 2741 s at
+                                                             alter; position at code 8 in one transient;     2313d6e (3864 s at 2f3085e); each bench's
+                                                             mc and loop on 10 points a decade, read on a    cost per corner in the design notes,
+                                                             cubic; every deck saves only what it reads      section 8.3
 R11    the DOI stage summed currents, which gives  medium    not built yet (doi_sum)                         pending (doi_sum)
        the energy, not the width
 =====  ==========================================  ========  ==============================================  ==========================================
