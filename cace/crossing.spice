@@ -8,7 +8,8 @@
 * phase margin read on 10 points a decade was 45.2329 deg against 45.2338 deg
 * on 40. A resonance between two points bends the cubic: the stand-in of
 * tests loop-1.3 and loop-1.4 read 131 and 133 deg against 114.6 and 116.2 deg
-* by hand, so cace/tian.spice sweeps the two points around the fall again.
+* from the stand-in's own loop gain, so cace/tian.spice can sweep the two
+* points around the fall again.
 * cross_j is the index of the first point at or below the level. Where
 * cross_shift is set, the four points start that many points later.
 * cross_found is 0 when cross_wave starts at or below the level or never

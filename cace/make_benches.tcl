@@ -26,15 +26,15 @@ namespace eval make_benches {
     }
 }
 
+source [file join $make_benches::root sizing files.tcl]
+
 # ------------------------------------------------------------------------------
 # Datasheet defaults
 # ------------------------------------------------------------------------------
 proc make_benches::read_text {path what} {
-    if {[catch {open $path} channel]} {
+    if {[catch {files::slurp $path} text]} {
         error "cannot read the $what $path"
     }
-    set text [read $channel]
-    close $channel
     return $text
 }
 

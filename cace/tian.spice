@@ -8,8 +8,8 @@
 * at 0). Where the cubics through the four points one point earlier and one
 * later read the phase more than 0.05 deg apart, both runs are repeated over
 * 11 linear points across the first fall through 0 dB, so a resonance between
-* two coarse points cannot bend the cubic. margin stays failed when the gain never falls through 0 dB from
-* above or the phase there is above 0 deg.
+* two coarse points cannot bend the cubic. margin stays failed when the gain
+* never falls through 0 dB from above or the phase there is above 0 deg.
 * The round counter is a string, since a vector stays in the plot that made
 * it and each ac makes a new plot.
 set margin = failed
