@@ -7,7 +7,7 @@ package require Tcl 8.6
 namespace eval loop {
     variable root  [file dirname [file dirname [file normalize [info script]]]]
     variable cell  anode_preamp
-    variable model {^(sky130_fd_pr__)?nfet_01v8_lvt$}
+    variable model {^(sky130_fd_pr__)?nfet_05v0_nvt$}
     variable input {^in(__.*)?$}
     variable codes 16
     variable levels {"at rest" "at the anode peak"}
@@ -63,7 +63,7 @@ proc loop::device {card} {
 # Probe insertion
 # ------------------------------------------------------------------------------
 
-# M1 is every nfet_01v8_lvt of the cell whose drain or source lies on IN, or
+# M1 is every nfet_05v0_nvt of the cell whose drain or source lies on IN, or
 # on a piece IN__* of it in an RC extraction, which writes one device per
 # finger. The fingers must share one gate net (pieces NET__* count as NET), and
 # that net must appear by its own name on a card other than the fingers. All
@@ -123,7 +123,7 @@ proc loop::with_probe {cards} {
         }
     }
     if {[llength $found] == 0} {
-        error "M1 must be the nfet_01v8_lvt with drain or source on IN, found 0"
+        error "M1 must be the nfet_05v0_nvt with drain or source on IN, found 0"
     }
 
     # one gate net for all fingers
@@ -138,7 +138,7 @@ proc loop::with_probe {cards} {
     set gate [lindex $bases 0]
     foreach base $bases {
         if {![string equal -nocase $base $gate]} {
-            error "the nfet_01v8_lvt devices on IN have different gate nets ([lsort -unique $bases]): $names"
+            error "the nfet_05v0_nvt devices on IN have different gate nets ([lsort -unique $bases]): $names"
         }
     }
     # the net must reach the booster by some card other than the fingers

@@ -46,6 +46,7 @@ namespace eval place_route {
     array set kit_devices {
         sky130_fd_pr__nfet_01v8       {nmos 0.15 0.42}
         sky130_fd_pr__nfet_01v8_lvt   {nmos 0.15 0.42}
+        sky130_fd_pr__nfet_05v0_nvt   {nmos 0.90 0.42}
         sky130_fd_pr__pfet_01v8       {pmos 0.15 0.42}
         sky130_fd_pr__pfet_01v8_lvt   {pmos 0.35 0.42}
     }
@@ -561,7 +562,7 @@ proc place_route::device_geometry {kind layers} {
     }
     set box [bounds $drawn]
     set metal [pieces [layer_rects $layers {metal1 viali}]]
-    set taps [layer_rects $layers {psubdiffcont nsubdiffcont}]
+    set taps [layer_rects $layers {psubdiffcont nsubdiffcont mvpsubdiffcont mvnsubdiffcont}]
     if {![llength $taps]} {
         error "device has no guard ring"
     }
@@ -596,7 +597,7 @@ proc place_route::device_geometry {kind layers} {
         set avoid $x
     } else {
         set straps {}
-        foreach contact [layer_rects $layers {ndiffc pdiffc}] {
+        foreach contact [layer_rects $layers {ndiffc pdiffc mvndiffc mvpdiffc}] {
             lappend straps [piece_over $metal $contact "diffusion contact"]
         }
         set straps [lsort -integer -index 0 [lsort -unique $straps]]
