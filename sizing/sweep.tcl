@@ -9,20 +9,24 @@ namespace eval sweep {
     variable library libs.tech/combined/sky130.lib.spice
     variable width   5
 
-    # devices, corners and grid
+    # Devices and corners.  The native NMOS for the common-gate device M1
+    # carries its own VGS span and VSB points, as it conducts below VGS = 0
+    # at the fast hot corners and its source at IN sits up to 0.65 V above
+    # the body.
     variable devices {
         nfet_01v8_lvt {type n lengths {0.35 0.5 0.75 1 2 4}}
         pfet_01v8_lvt {type p lengths {0.35 0.5 0.75 1 2 4}}
         nfet_01v8     {type n lengths {0.15 0.25 0.35 0.5 0.75 1 2 4}}
+        nfet_05v0_nvt {type n lengths {0.9 1 2 4} vgs_span {-0.4 1.65} vsb {0 0.3 0.6 0.9}}
+        pfet_01v8     {type p lengths {0.15 0.25 0.35 0.5 0.75 1 2 4}}
     }
     variable corners {tt_27 ss_m40 ss_85 ff_m40 ff_85}
-    variable vds     {0.05 0.1 0.2 0.4 0.75 1.2}
-    variable vsb     {0 0.3 0.6}
-    variable vgs     {}
-    for {set i 0} {$i < 67} {incr i} {
-        lappend vgs [format %.5g [expr {$i * 0.025}]]
-    }
-    unset i
+
+    # default grid
+    variable vgs_span {0 1.65}
+    variable vgs_step 0.025
+    variable vds      {0.05 0.1 0.2 0.4 0.75 1.2}
+    variable vsb      {0 0.3 0.6}
 
     variable quantities {id gm gds gmbs vth vdsat cgg cgs cgd cdd cgso cgdo cgbo}
     variable columns    {l vgs vds vsb id_w gm_id gm_gds gmb_id ft vth vdsat cgg_w cgs_w cgd_w cdd_w vn_th vn_fl}
@@ -95,11 +99,26 @@ proc sweep::table {name} {
         [dict create name $name device $device corner $corner]]
 }
 
-proc sweep::grid {} {
-    variable vgs
+# VGS points are whole multiples of the step, so that 0 prints as 0 and every
+# device shares the points its span covers.
+proc sweep::grid {spec} {
+    variable vgs_span
+    variable vgs_step
     variable vds
     variable vsb
-    return [dict create vgs $vgs vds $vds vsb $vsb]
+    set span   [expr {[dict exists $spec vgs_span] ? [dict get $spec vgs_span] : $vgs_span}]
+    set points [expr {[dict exists $spec vsb] ? [dict get $spec vsb] : $vsb}]
+    lassign $span start stop
+    set first [expr {round($start / $vgs_step)}]
+    set last  [expr {round($stop / $vgs_step)}]
+    if {abs($first * $vgs_step - $start) > 1e-9 || abs($last * $vgs_step - $stop) > 1e-9 || $last <= $first} {
+        error "VGS span $span is not a rising span in $vgs_step V steps"
+    }
+    set vgs {}
+    for {set i $first} {$i <= $last} {incr i} {
+        lappend vgs [format %.5g [expr {$i * $vgs_step}]]
+    }
+    return [dict create vgs $vgs vds $vds vsb $points]
 }
 
 # ------------------------------------------------------------------------------
@@ -264,28 +283,38 @@ proc sweep::row {l vgs vds vsb point} {
         set $quantity [dict get $point $quantity]
     }
     set pi [expr {acos(-1)}]
-    foreach psd {thermal flicker} {
-        if {[set $psd] < 0} {
-            error "negative $psd noise [set $psd] at l=$l vgs=$vgs vds=$vds vsb=$vsb"
-        }
+    if {$flicker < 0} {
+        error "negative flicker noise $flicker at l=$l vgs=$vgs vds=$vds vsb=$vsb"
+    }
+
+    # BSIM4's thermal noise (tnoimod 1) of nfet_05v0_nvt falls through zero in
+    # strong inversion at low VDS (VGS above 1.2 V, VDS up to 0.2 V, mostly at
+    # -40 C).  vn_th is nan there, and the header counts those rows.
+    set thermal_noise nan
+    if {$thermal >= 0} {
+        set thermal_noise [ratio [expr {sqrt($thermal)}] $gm]
     }
 
     # BSIM4 reports the intrinsic capacitances alone; the overlaps add to
     # the gate and to the drain, or fT reads about 10 % high.
     set gate [expr {$cgg + $cgso + $cgdo + $cgbo}]
+
+    # ngspice gives VTH in the device's own sense (positive for an enhancement
+    # PMOS), so it is written as it comes.  A magnitude would hide the native
+    # device's negative VTH.
     return [list $l $vgs $vds $vsb \
         [format %.5g [expr {$id / $width}]] \
         [ratio $gm $id] \
         [ratio $gm $gds] \
         [ratio $gmbs $id] \
         [ratio $gm [expr {2 * $pi * $gate}]] \
-        [format %.5g [expr {abs($vth)}]] \
+        [format %.5g $vth] \
         [format %.5g [expr {abs($vdsat)}]] \
         [format %.5g [expr {$gate / $width}]] \
         [format %.5g [expr {($cgso - $cgs) / $width}]] \
         [format %.5g [expr {($cgdo - $cgd) / $width}]] \
         [format %.5g [expr {($cdd + $cgdo) / $width}]] \
-        [ratio [expr {sqrt($thermal)}] $gm] \
+        $thermal_noise \
         [ratio [expr {sqrt($flicker)}] $gm]]
 }
 
@@ -338,7 +367,7 @@ proc sweep::rows {blocks deck spec grid} {
 # ------------------------------------------------------------------------------
 # Table file
 # ------------------------------------------------------------------------------
-proc sweep::header {spec} {
+proc sweep::header {spec {negative 0}} {
     variable library
     variable width
     variable columns
@@ -354,8 +383,16 @@ proc sweep::header {spec} {
         "# options wnflag=1"]
     lappend lines "# vgs, vds, vsb, vth and vdsat are magnitudes (VSG, VSD, VBS for PMOS); the noise columns\
         belong to the $width um table device and scale with sqrt($width um / W) at the same current density"
+    set least [lindex [dict get [grid $spec] vgs] 0]
+    if {$least < 0} {
+        lappend lines "# vgs and vth keep their sign: the VGS grid of this native device starts at $least V"
+    }
     lappend lines "# vn_th is the thermal drain-current noise over gm, vn_fl the flicker noise at 1 kHz over gm;\
         a ratio over zero prints as nan"
+    if {$negative} {
+        lappend lines "# vn_th is nan in $negative [expr {$negative == 1 ? "row" : "rows"}], where the model's\
+            thermal noise comes out negative (strong inversion at low VDS)"
+    }
     lappend lines "# ft is gm / (2 pi cgg); cgg_w, cgs_w, cgd_w and cdd_w hold BSIM4's intrinsic capacitances plus the\
         overlaps cgso, cgdo and cgbo, and no junction capacitance (ad = as = 0)"
     set pairs {}
@@ -368,7 +405,9 @@ proc sweep::header {spec} {
 }
 
 proc sweep::write_table {path spec rows} {
-    set lines [header $spec]
+    variable columns
+    set column [lsearch -exact $columns vn_th]
+    set lines [header $spec [llength [lsearch -all -exact -index $column $rows nan]]]
     foreach row $rows {
         lappend lines [join $row \t]
     }
@@ -459,7 +498,7 @@ proc sweep::collect {channel} {
     set deck [file join [dict get $job folder] deck.spice]
     if {[catch {
         set text [finish $channel [dict get $job folder] $text]
-        set rows [rows [read_log $text $deck] $deck $spec [grid]]
+        set rows [rows [read_log $text $deck] $deck $spec [dict get $job grid]]
         write_table [dict get $job table] $spec $rows
     } message]} {
         lappend failures "$name: $message"
@@ -548,8 +587,9 @@ proc sweep::main {arguments} {
         set name [dict get $spec name]
         set table [file join $out $name.tsv]
         file delete $table
-        lappend queue [dict create spec $spec table $table \
-            folder [file join $out run $name] deck [deck $spec [grid]]]
+        set grid [grid $spec]
+        lappend queue [dict create spec $spec grid $grid table $table \
+            folder [file join $out run $name] deck [deck $spec $grid]]
     }
     set running  {}
     set failures {}
