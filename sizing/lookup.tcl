@@ -7,7 +7,7 @@ namespace eval lookup {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     variable columns {l vgs vds vsb id_w gm_id gm_gds gmb_id ft vth vdsat cgg_w cgs_w cgd_w cdd_w vn_th vn_fl}
-    variable devices {nfet_01v8_lvt pfet_01v8_lvt nfet_01v8}
+    variable devices {nfet_01v8_lvt pfet_01v8_lvt nfet_01v8 nfet_05v0_nvt pfet_01v8}
 
     # table corner: kit section and temperature in C
     variable corners {

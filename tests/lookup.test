@@ -179,7 +179,7 @@ test lookup-2.3 {the default folder is sizing/tables} -body {
 
 test lookup-2.4 {an unknown device fails} -body {
     lookup::table nokit tt $tables
-} -returnCodes error -result {unknown device nokit, expected one of: nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8}
+} -returnCodes error -result {unknown device nokit, expected one of: nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8, nfet_05v0_nvt, pfet_01v8}
 
 test lookup-2.5 {an unknown corner fails} -body {
     lookup::table nfet_01v8_lvt nokit $tables
@@ -378,6 +378,92 @@ test lookup-5.3 {id_w only where it rises} -body {
     list [expr {abs($vgs - (0.5 + 0.5 * 0.5e-9 / (1e-5 - 1e-9))) < 1e-12}] \
         [catch {lookup::at $peak -l 0.5 -vds 0.2 -vsb 0 -by id_w 0.9e-9} message] $message
 } -result {1 1 {id_w 9e-10 A/um is below the least 1e-09 A/um reached at L 0.5 um, VDS 0.2 V, VSB 0 V}}
+
+# ==============================================================================
+# committed tables of nfet_05v0_nvt and pfet_01v8 at their grid edges
+# ==============================================================================
+
+# Rows of sizing/tables read below:
+#   nfet_05v0_nvt_ff_85  L 0.9,  VGS -0.4, VDS 0.4, VSB 0    id_w 9.7065e-12  gm_id 25.541
+#   nfet_05v0_nvt_ff_85  L 0.9,  VGS -0.1, VDS 0.4, VSB 0    id_w 1.5236e-08  gm_id 22.545
+#   nfet_05v0_nvt_ff_85  L 0.9,  VGS 0.3,  VDS 0.4, VSB 0    id_w 8.2027e-06  gm_id 5.6205
+#   nfet_05v0_nvt_ff_85  L 0.9,  VGS 0.3,  VDS 0.4, VSB 0.9  id_w 2.2128e-06  gm_id 13.5
+#   pfet_01v8_tt_27      L 0.15, VGS 1.65, VDS 0.4, VSB 0.3  id_w 7.6509e-05  gm_id 1.376
+set native [lookup::table nfet_05v0_nvt ff_85]
+set pmos   [lookup::table pfet_01v8 tt]
+
+proc columns {point} {
+    list [dict get $point id_w] [dict get $point gm_id]
+}
+
+test lookup-7.1 {nfet_05v0_nvt at its least L 0.9 um, and just under it} -body {
+    list [columns [lookup::at $native -l 0.9 -vds 0.4 -vsb 0 -by vgs 0.3]] \
+        [catch {lookup::at $native -l 0.8999 -vds 0.4 -vsb 0 -by vgs 0.3} message] $message
+} -result {{8.2027e-6 5.6205} 1 {L 0.8999 um is below the grid's least L 0.9 um}}
+
+test lookup-7.2 {nfet_05v0_nvt at its least VGS -0.4 V, and just below it} -body {
+    list [columns [lookup::at $native -l 0.9 -vds 0.4 -vsb 0 -by vgs -0.4]] \
+        [catch {lookup::at $native -l 0.9 -vds 0.4 -vsb 0 -by vgs -0.4001} message] $message
+} -result {{9.7065e-12 25.541} 1 {VGS -0.4001 V is below the grid's least VGS -0.4 V}}
+
+test lookup-7.3 {nfet_05v0_nvt at its greatest VSB 0.9 V, and just above it} -body {
+    list [columns [lookup::at $native -l 0.9 -vds 0.4 -vsb 0.9 -by vgs 0.3]] \
+        [catch {lookup::at $native -l 0.9 -vds 0.4 -vsb 0.9001 -by vgs 0.3} message] $message
+} -result {{2.2128e-6 13.5} 1 {VSB 0.9001 V is above the grid's greatest VSB 0.9 V}}
+
+test lookup-7.4 {an ID/W of nfet_05v0_nvt at ff_85 resolves to a negative VGS} -body {
+    dict get [lookup::at $native -l 0.9 -vds 0.4 -vsb 0 -by id_w 1.5236e-08] vgs
+} -result -0.1
+
+test lookup-7.5 {pfet_01v8 at L 0.15 um and its greatest VGS, and just past both} -body {
+    list [columns [lookup::at $pmos -l 0.15 -vds 0.4 -vsb 0.3 -by vgs 1.65]] \
+        [catch {lookup::at $pmos -l 0.1499 -vds 0.4 -vsb 0.3 -by vgs 1.65} short] $short \
+        [catch {lookup::at $pmos -l 0.15 -vds 0.4 -vsb 0.3 -by vgs 1.6501} high] $high
+} -result {{7.6509e-5 1.376} 1 {L 0.1499 um is below the grid's least L 0.15 um} 1 {VGS 1.6501 V is above the grid's greatest VGS 1.65 V}}
+
+test lookup-7.6 {a missing table of either new device fails} -body {
+    set path [file join $outdir no_new_tables]
+    file mkdir $path
+    list [catch {lookup::table nfet_05v0_nvt ss_lv_cold $path} native_message] $native_message \
+        [catch {lookup::table pfet_01v8 tt $path} pmos_message] $pmos_message
+} -result [list 1 "[file join [file normalize $outdir] no_new_tables nfet_05v0_nvt_ss_m40.tsv]: no such table" \
+    1 "[file join [file normalize $outdir] no_new_tables pfet_01v8_tt_27.tsv]: no such table"]
+
+# The committed nfet_05v0_nvt_tt_27 table with field INDEX of line NUMBER
+# replaced by VALUE, written into a folder NAME.
+proc garbled_native {name number index value} {
+    set lines [split [slurp [file join $lookup::root sizing tables nfet_05v0_nvt_tt_27.tsv]] \n]
+    lset lines $number-1 [join [lreplace [split [lindex $lines $number-1] \t] $index $index $value] \t]
+    set folder [file join $::outdir $name]
+    file mkdir $folder
+    set channel [open [file join $folder nfet_05v0_nvt_tt_27.tsv] w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $folder
+}
+
+test lookup-7.7 {a garbled negative VGS in the nfet_05v0_nvt table fails} -body {
+    lookup::table nfet_05v0_nvt tt [garbled_native native_garbled 16 1 -O.4]
+} -returnCodes error -match glob -result {*/native_garbled/nfet_05v0_nvt_tt_27.tsv line 16: vgs "-O.4" is not a number}
+
+test lookup-7.8 {a curve at VSB 0.9 V that misses its least VGS fails} -body {
+    set lines [split [slurp [file join $lookup::root sizing tables nfet_05v0_nvt_tt_27.tsv]] \n]
+    set number [expr {[lsearch -glob $lines "0.9\t-0.4\t0.05\t0.9\t*"] + 1}]
+    lookup::table nfet_05v0_nvt tt [garbled_native native_short $number 1 -0.425]
+} -returnCodes error -match glob -result {*/native_short/nfet_05v0_nvt_tt_27.tsv: the VGS points at L 0.9 um, VDS 0.05 V, VSB 0.9 V differ from those at L 0.9 um, VDS 0.05 V, VSB 0 V}
+
+# M1 runs its source at IN, 0.35 to 0.65 V above the body.
+test lookup-7.9 {10 and 100 uA of the 5 um nfet_05v0_nvt at VSB 0.6 V lie well inside the VGS grid} -body {
+    set found {}
+    foreach corner {ss_m40 ff_85} {
+        set table [lookup::table nfet_05v0_nvt $corner]
+        foreach current {10e-6 100e-6} {
+            lappend found [format %.3f [dict get [lookup::at $table -l 0.9 -vds 0.4 -vsb 0.6 \
+                -by id_w [expr {$current / 5}]] vgs]]
+        }
+    }
+    set found
+} -result {0.398 0.705 0.246 0.690}
 
 # ==============================================================================
 # arguments

@@ -151,7 +151,7 @@ test size-2.10 {a command other than schematic and device fails} -body {
 
 test size-2.11 {a device of an unknown type fails} -body {
     size::read_spec [variant nokit_type M3 {device M3 {type nokit role sink corner tt l 0.75 gm_id 14 gm 0.5e-3 vds 0.3 vsb 0.15}}]
-} -returnCodes error -match glob -result {*/nokit_type.tcl line 8: device M3: type nokit is not one of nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8}
+} -returnCodes error -match glob -result {*/nokit_type.tcl line 8: device M3: type nokit is not one of nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8, nfet_05v0_nvt, pfet_01v8}
 
 test size-2.12 {a table corner in place of a signoff corner fails} -body {
     size::read_spec [variant table_corner M3 {device M3 {type nfet_01v8 role sink corner tt_27 l 0.75 gm_id 14 gm 0.5e-3 vds 0.3 vsb 0.15}}]
