@@ -11,16 +11,13 @@ namespace eval predict {
     # Acceptance B
     variable tolerance 0.20
 
-    # Devices the tables hold, by kit model
-    variable tabled {
-        sky130_fd_pr__nfet_01v8_lvt nfet_01v8_lvt
-        sky130_fd_pr__pfet_01v8_lvt pfet_01v8_lvt
-        sky130_fd_pr__nfet_01v8     nfet_01v8
-    }
+    # MOSFETs of the block model; those with tables are judged
     variable mosfets {
         sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt
         sky130_fd_pr__nfet_01v8     sky130_fd_pr__pfet_01v8
+        sky130_fd_pr__nfet_05v0_nvt
     }
+    variable tabled {}
 
     # poly resistor sheet resistance (ohm/sq) by kind; the cell name gives the width
     variable sheet
@@ -43,6 +40,14 @@ namespace eval predict {
 source [file join $predict::here files.tcl]
 source [file join $predict::here lookup.tcl]
 source [file join $predict::here linear.tcl]
+
+# tabled devices by kit model
+namespace eval predict {
+    foreach device $lookup::devices {
+        dict set tabled sky130_fd_pr__$device $device
+    }
+    unset device
+}
 
 # ------------------------------------------------------------------------------
 # Netlist

@@ -268,4 +268,44 @@ test predict-6.4 {a netlist with no wiring capacitor fails} -body {
     predict::wiring [file join $cases predict_pair.spice] $block
 } -returnCodes error -match glob -result {*holds no wiring capacitor}
 
+# ==============================================================================
+# devices judged from the tables
+# ==============================================================================
+
+# ngspice's PMOS and NMOS operating points at tt on rows of sizing/tables:
+#   pfet_01v8_tt_27      L 0.5, VSG 1.2, VSD 0.4, VBS 0.3  id_w 2.0121e-06  gm_id 10.35
+#   nfet_05v0_nvt_tt_27  L 0.9, VGS 0.3, VDS 0.4, VSB 0.6  id_w 1.4139e-06  gm_id 18.474
+# BSIM4 gives vds and vbs in the device's own sense, so vbs is -0.3 V for the
+# PMOS with its body 0.3 V above the source.
+proc op_point {id vds vbs} {
+    dict create id $id gm 1e-5 gds 1e-7 gmbs 1e-6 vds $vds vgs 0.5 vbs $vbs \
+        cgg 1e-14 cgs -8e-15 cgd -1e-16 cdd 1e-16 cgso 1e-15 cgdo 1e-15 cgbo 0
+}
+
+test predict-7.1 {a pfet_01v8 device is judged from its table, not listed as without one} -body {
+    set device {kind mos model sky130_fd_pr__pfet_01v8 nodes {D G S B} l 0.5 w 10 nf 1}
+    set value [predict::device_values $device [op_point [expr {2.0121e-06 * 10}] 0.4 -0.3]]
+    list [dict get $value source] [dict get $value reason] \
+        [close_to [dict get $value gm] [expr {10.35 * 2.0121e-06 * 10}] 1e-9]
+} -result {table {} 1}
+
+test predict-7.2 {an nfet_05v0_nvt device at M1's VSB is judged from its table} -body {
+    set device {kind mos model sky130_fd_pr__nfet_05v0_nvt nodes {D X IN VSS} l 0.9 w 5 nf 1}
+    set value [predict::device_values $device [op_point [expr {1.4139e-06 * 5}] 0.4 -0.6]]
+    list [dict get $value source] [dict get $value reason] \
+        [close_to [dict get $value gm] [expr {18.474 * 1.4139e-06 * 5}] 1e-9]
+} -result {table {} 1}
+
+test predict-7.3 {an nfet_05v0_nvt device just past VSB 0.9 V takes ngspice's values with the reason} -body {
+    set device {kind mos model sky130_fd_pr__nfet_05v0_nvt nodes {D X IN VSS} l 0.9 w 5 nf 1}
+    set value [predict::device_values $device [op_point 1e-6 0.4 -0.9001]]
+    list [dict get $value source] [dict get $value reason] [dict get $value gm]
+} -result {ngspice {VSB 0.9001 V is above the grid's greatest VSB 0.9 V} 1e-5}
+
+test predict-7.4 {a netlist with an nfet_05v0_nvt device is read} -body {
+    set path [file join $scratch native.spice]
+    files::spit $path ".subckt cell IN X D1 VSS\nXM1 D1 X IN VSS sky130_fd_pr__nfet_05v0_nvt L=0.9 W=80 nf=8 m=1\n.ends\n"
+    dict get [predict::read_netlist $path] devices xm1
+} -result {kind mos model sky130_fd_pr__nfet_05v0_nvt nodes {D1 X IN VSS} l 0.9 w 80 nf 8}
+
 cleanupTests
