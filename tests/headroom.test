@@ -158,7 +158,7 @@ test headroom-1.4 {a PMOS read as VDS in place of VSD fails the hand case} -body
 test headroom-2.1 {figures only for devices on the grid, just inside each edge} -body {
     lassign [run_case -netlist $grid_netlist] code output
     list $code [lsort -unique [lmap name [dict keys [figures $output]] {lindex [split $name _] 1}]]
-} -result {0 {edge four n1}}
+} -result {0 {edge four n1 pf}}
 
 test headroom-2.2 {devices just past the grid, reversed or untabled are listed with the reason} -body {
     lassign [run_case -netlist $grid_netlist] code output
@@ -166,7 +166,7 @@ test headroom-2.2 {devices just past the grid, reversed or untabled are listed w
         LOW  {VDS 0.0499 V is below the grid's least 0.05 V}
         LONG {L 4.01 um is above the grid's greatest 4 um}
         REV  {rest: VDS -0.4 V is below the grid's least 0.05 V, VSB 0.7 V is above the grid's greatest 0.6 V; peak: VDS -0.2 V is below the grid's least 0.05 V}
-        PF   {no table for sky130_fd_pr__pfet_01v8}
+        HV   {no table for sky130_fd_pr__pfet_01v8_hvt}
         R    {no table for sky130_fd_pr__res_xhigh_po_0p35}
     } {
         set line [lindex [regexp -line -inline "^$device .*$" $output] 0]
@@ -185,6 +185,21 @@ test headroom-2.4 {a stack on a device not in the netlist fails} -body {
 test headroom-2.5 {a stack term of an unknown kind fails} -body {
     lreplace [run_case -stacks {tail {terms {{vdsatt XN1}} reserve 0}}] 1 1
 } -result {1 {headroom: stack tail: unknown term "vdsatt XN1", expected {vgs|vds|vdsat|vth DEVICE}}}
+
+# pfet_01v8_ss_m40 rows at L 0.15: VSG 1.0 and 1.025, VSD 0.75, VBS 0.3 hold
+# vdsat 0.075191 and 0.088428 (PF at rest, VSG 1.0125); VSG 0.9, VSD 0.4,
+# VBS 0 holds 0.049078 (PF at the peak).
+test headroom-2.6 {a pfet_01v8 device reads VDSAT from its own table} -body {
+    lassign [run_case -netlist $grid_netlist] code output
+    set found [figures $output]
+    list $code [lmap {name value} [list \
+        vds_pf_rest   0.75 \
+        vdsat_pf_rest [expr {(0.075191 + 0.088428) / 2}] \
+        vds_pf_peak   0.4 \
+        vdsat_pf_peak 0.049078] {
+        expr {abs([dict get $found $name] - $value) < 1e-6}
+    }]
+} -result {0 {1 1 1 1}}
 
 # ==============================================================================
 # missing and garbled inputs
