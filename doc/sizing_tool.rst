@@ -25,49 +25,91 @@ File                 Command                      Function
 2 Tables
 ========
 
-One ngspice 45 run per device and corner sweeps nfet_01v8_lvt, pfet_01v8_lvt and nfet_01v8 at W = 5 um, nf = 1,
-with the kit's ``libs.tech/combined/sky130.lib.spice``, ``.option wnflag=1`` and one thread per run. The runs share
-the cores (``JOBS``, default the core count). The grid is listed in the following table.
+One ngspice 45 run per device and corner sweeps each tabled device at W = 5 um, nf = 1, with the kit's
+``libs.tech/combined/sky130.lib.spice``, ``.option wnflag=1`` and one thread per run. The runs share the cores
+(``JOBS``, default the core count). The devices and their grids are listed in the following table.
 
-=======  ==================================================================
-Axis     Points
-=======  ==================================================================
-L        0.35, 0.5, 0.75, 1, 2 and 4 um, with 0.15 and 0.25 um for nfet_01v8
-VGS      0 to 1.65 V in 25 mV steps
-VDS      0.05, 0.1, 0.2, 0.4, 0.75 and 1.2 V
-VSB      0, 0.3 and 0.6 V
-corner   tt 27 C, ss -40 C, ss 85 C, ff -40 C, ff 85 C
-=======  ==================================================================
+=============  ========================================  ==================  ==================
+Device         L (um)                                    VGS (V)             VSB (V)
+=============  ========================================  ==================  ==================
+nfet_01v8_lvt  0.35, 0.5, 0.75, 1, 2, 4                  0 to 1.65           0, 0.3, 0.6
+pfet_01v8_lvt  0.35, 0.5, 0.75, 1, 2, 4                  0 to 1.65           0, 0.3, 0.6
+nfet_01v8      0.15, 0.25, 0.35, 0.5, 0.75, 1, 2, 4      0 to 1.65           0, 0.3, 0.6
+nfet_05v0_nvt  0.9, 1, 2, 4                              -0.4 to 1.65        0, 0.3, 0.6, 0.9
+pfet_01v8      0.15, 0.25, 0.35, 0.5, 0.75, 1, 2, 4      0 to 1.65           0, 0.3, 0.6
+=============  ========================================  ==================  ==================
 
-The plan's grid has VSB of 0 and 0.3 V only. The point at 0.6 V was added because the landed block runs M1 at
-0.31 V, the cascodes at 0.32 to 0.36 V, the booster pair at 0.55 V and the level-shifting follower at 0.58 V
-at tt, and a lookup outside the grid is an error.
+Every device is swept in 25 mV steps of VGS at VDS of 0.05, 0.1, 0.2, 0.4, 0.75 and 1.2 V, at tt 27 C, ss -40 C,
+ss 85 C, ff -40 C and ff 85 C. A device's own VGS span and VSB points are set in the ``devices`` list of
+``sweep.tcl``. The plan's grid has VSB of 0 and 0.3 V only. The point at 0.6 V was added because the landed
+block runs M1 at 0.31 V, the cascodes at 0.32 to 0.36 V, the booster pair at 0.55 V and the level-shifting
+follower at 0.58 V at tt, and a lookup outside the grid is an error.
+
+nfet_05v0_nvt is the native 5 V NMOS for the common-gate device M1, whose source sits at IN (0.35 to 0.65 V)
+with the body at VSS. Its VSB axis therefore reaches 0.9 V. Its VGS axis starts at -0.4 V because the device
+conducts below VGS = 0 at the fast hot corner. At ff 85 C, L 0.9 um, VDS 0.4 V and VSB 0 its VTH is -0.091 V,
+and 20 nA/um needs a VGS of -0.09 V (``lookup::at`` on the ff_85 table of commit f6b2677). The VGS of the 5 um
+device at L 0.9 um, VDS 0.4 V and VSB 0.6 V is listed in the following table (test lookup-7.9 of
+``tests/lookup.test``, commit f6b2677).
+
+=========  ==========  ===========
+Corner     10 uA       100 uA
+=========  ==========  ===========
+ss -40 C   0.398 V     0.705 V
+ff 85 C    0.246 V     0.690 V
+=========  ==========  ===========
 
 Each row holds ID/W, gm/ID, gm/gds, gmb/ID, fT = gm/(2 pi Cgg), VTH, VDSAT, the capacitances per um of width and
-the input-referred noise densities. Voltages are magnitudes (VSG, VSD and VBS for PMOS). BSIM4 reports its
-intrinsic capacitances without the overlaps, so the sweep adds CGSO, CGDO and CGBO to Cgg, Cgs, Cgd and Cdd.
-Without them the table's fT read 11.4 % above the unity current-gain frequency of an AC run. The kit's devices
-carry no junction area here (ad = as = 0), so the tables hold no junction capacitance. The noise columns are the
-thermal drain-current noise and the flicker noise at 1 kHz, each over gm, for the 5 um device. They scale with
-sqrt(5 um / W) at the same current density.
+the input-referred noise densities. Voltages are magnitudes (VSG, VSD and VBS for PMOS), except that the vgs and
+vth columns of nfet_05v0_nvt carry their sign. VTH is written as ngspice reports it, in the device's own sense,
+which is a magnitude for every enhancement device. BSIM4 reports its intrinsic capacitances without the
+overlaps, so the sweep adds CGSO, CGDO and CGBO to Cgg, Cgs, Cgd and Cdd. Without them the table's fT read
+11.4 % above the unity current-gain frequency of an AC run. The kit's devices carry no junction area here
+(ad = as = 0), so the tables hold no junction capacitance. The noise columns are the thermal drain-current noise
+and the flicker noise at 1 kHz, each over gm, for the 5 um device. They scale with sqrt(5 um / W) at the same
+current density.
+
+The thermal noise of nfet_05v0_nvt (BSIM4 tnoimod 1) falls through zero in strong inversion at low VDS, at VGS
+above 1.2 V and VDS up to 0.2 V for L 0.9 and 1 um. The table holds nan in vn_th at those points, and its header
+counts them (221 rows at ff -40 C, 151 at ss -40 C and 1 at tt 27 C). A negative flicker noise still fails the
+sweep.
 
 The tables are checked against second simulations, as listed in the following table (``tests/tables.test``).
 
-=====================================================  ==============================  ==================================
-Check                                                  Table                           Second simulation
-=====================================================  ==============================  ==================================
-ID and gm/ID, nfet_01v8_lvt, L 1, VGS 0.6, VDS 0.4     1.1663e-05 A, 13.171 1/V        op: 1.166302e-05 A, 13.171 1/V
-fT, nfet_01v8_lvt, L 0.5, VGS 0.9, VDS 0.75            8.600 GHz                       AC run, abs(id/ig) = 1: 9.17 GHz
-=====================================================  ==============================  ==================================
+=====================================================================  ==========================  ================================
+Check                                                                  Table                       Second simulation
+=====================================================================  ==========================  ================================
+ID and gm/ID, nfet_01v8_lvt tt, L 1, VGS 0.6, VDS 0.4                  1.1663e-05 A, 13.171 1/V    op: 1.166302e-05 A, 13.171 1/V
+fT, nfet_01v8_lvt tt, L 0.5, VGS 0.9, VDS 0.75                         8.600 GHz                   AC run, abs(id/ig) = 1: 9.17 GHz
+ID and gm/ID, nfet_05v0_nvt ff_85, L 0.9, VGS -0.1, VDS 0.4, VSB 0.3   1.9491e-08 A, 24.265 1/V    op: 1.949084e-08 A, 24.265 1/V
+ID and gm/ID, pfet_01v8 ss_m40, L 0.5, VSG 1.2, VSD 0.4, VBS 0.3       1.6177e-06 A, 20.114 1/V    op: 1.617700e-06 A, 20.114 1/V
+=====================================================================  ==========================  ================================
 
-The fT check allows 10 %, which a factor of 2 or a missing capacitance fails. A multi-finger device of the
-drawn netlist carries its fingers' current with ``wnflag=1`` (``tests/wnflag.test``: nfet_01v8 W = 5 um,
-nf = 4, L = 2 um carries 5.943 uA as four 1.25 um fingers do, against 4.505 uA without the option in
-ngspice's default mode). The project's runs also set ``ngbehavior=hsa``, under which ngspice already bins each
+The op checks allow 0.5 % for nfet_01v8_lvt and 1 % for the other two, and the fT check allows 10 %, which a
+factor of 2 or a missing capacitance fails. The op runs of nfet_05v0_nvt and pfet_01v8 (tests tables-2.3 and
+tables-2.4, commit f6b2677) place the source away from ground, at 0.3 V above a grounded body and at 1.5 V
+under a body at 1.8 V, unlike the sweep, which grounds the source.
+
+A multi-finger device of the drawn netlist carries its fingers' current with ``wnflag=1``
+(``tests/wnflag.test``: nfet_01v8 W = 5 um, nf = 4, L = 2 um carries 5.943 uA as four 1.25 um fingers do,
+against 4.505 uA without the option in ngspice's default mode). The project's runs also set ``ngbehavior=hsa``, under which ngspice already bins each
 finger, so the option changes no figure there and protects plain ngspice runs.
 
 The tables are generated files. ``make tables`` rebuilds them in CI, and sign-off compares them with the
-committed copies (``[[rebuilt]]``). ``make tables-update`` copies a new build over the committed copies.
+committed copies (``[[rebuilt]]``). ``make tables-update`` copies a new build over the committed copies. The
+build times on cores of this machine are listed in the following table (``JOBS=N taskset -c CORES tclsh
+sizing/sweep.tcl``, the command of ``make tables``, two to four runs each while other jobs ran on the
+remaining cores).
+
+=======================  ==========  ===============  ===============
+Commit                   Tables      2 cores, 2 jobs  3 cores, 3 jobs
+=======================  ==========  ===============  ===============
+b4712e8                  15          53 to 65 s       38 to 56 s
+f6b2677                  25          89 to 105 s      70 to 83 s
+=======================  ==========  ===============  ===============
+
+The two new devices add 88080 rows to the 120600 of the three earlier ones, so the build takes about 1.7
+times as long.
 
 3 Lookup
 ========
@@ -139,7 +181,10 @@ of the extracted netlist, and the shared VDD wiring adds 21 to 34 ohm to the ext
 notes, section 5). Against the schematic run the tool reads zin 13 % high and the bandwidth 20 % low, because it
 carries the extracted wiring capacitance that the schematic lacks. Seven devices that conduct at tt lie outside
 the tables and enter the model with ngspice's values: MSA (L 20 um), MSB and the cancel switches TB and T0 to T3
-(VDS of 5 to 17 mV). The 17 pfet_01v8 devices have no table (pending row ``statement:accept-b:grid``).
+(VDS of 5 to 17 mV). The 17 pfet_01v8 devices had no table at that commit (pending row
+``statement:accept-b:grid``). Since commit f6b2677 pfet_01v8 and nfet_05v0_nvt have tables, and ``make predict``
+judges devices of both models from them (``tests/predict.test``, predict-7.1 to 7.4). The figures above predate
+those tables.
 
 6 Network noise (acceptance A)
 ==============================

@@ -21,7 +21,7 @@ The sizing tool has its own targets, listed in the following table.
 
 | command              | does                                                                                   |
 |----------------------|----------------------------------------------------------------------------------------|
-| `make tables`        | sweeps the three tabled devices at the five process and temperature corners into `build/tables/` (`JOBS` sets the parallel runs, default the core count) |
+| `make tables`        | sweeps the five tabled devices (nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8, nfet_05v0_nvt, pfet_01v8) at the five process and temperature corners into `build/tables/` (`JOBS` sets the parallel runs, default the core count) |
 | `make tables-update` | copies `build/tables/*.tsv` over the committed tables in `sizing/tables/`               |
 | `make size SPEC=NAME`| sizes the schematic that `sizing/specs/NAME.tcl` names and writes W, L and nf into it   |
 | `make predict`       | acceptance B: the tool's gm, zin, gain and bandwidth beside ngspice and the last sign-off run |

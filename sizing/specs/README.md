@@ -14,7 +14,7 @@ and its settings are these.
 
 | key      | value                                                         |
 |----------|---------------------------------------------------------------|
-| `type`   | `nfet_01v8_lvt`, `pfet_01v8_lvt` or `nfet_01v8`               |
+| `type`   | `nfet_01v8_lvt`, `pfet_01v8_lvt`, `nfet_01v8`, `nfet_05v0_nvt` or `pfet_01v8` |
 | `role`   | free text                                                     |
 | `corner` | `tt`, `ss_lv_cold`, `ss_lv_hot`, `ff_hv_cold` or `ff_hv_hot`  |
 | `l`      | channel length in um, within the table's lengths               |
