@@ -1,8 +1,8 @@
 * headroom.spice   node voltages at rest and at the 20 uA anode peak
 * ==============================================================================
-* Not a specification bench. The operating points are written as ASCII raw
-* files into the run folder, and sim/headroom.tcl (the bench's post script)
-* reads them against the gm/ID tables.
+* The operating points are written as ASCII raw files into the run folder,
+* and sim/headroom.tcl (the bench's post script) reads them against the gm/ID
+* tables.
 .option wnflag=1
 .param ia = 0
 .param vout_cm = 0.35

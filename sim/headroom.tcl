@@ -18,6 +18,10 @@ namespace eval headroom {
         }
     }
 
+    # Devices whose margin the project row binds. Each must have a VDSAT at
+    # rest and at the peak, else the run fails and prints no figures.
+    variable bound {XM1 XB XL XBL XPI XCI XMB XCB XC0 XC1 XC2 XC3}
+
     variable cell   anode_preamp
     variable states {rest peak}
 
@@ -33,7 +37,7 @@ namespace eval headroom {
     variable fatal {singular matrix}
 
     variable usage "usage: tclsh sim/headroom.tcl ?-corner NAME? ?-rest FILE -peak FILE?\
-        ?-netlist FILE? ?-deck FILE? ?-limits FILE? ?-tables DIR? ?-stacks LIST?"
+        ?-netlist FILE? ?-deck FILE? ?-limits FILE? ?-tables DIR? ?-stacks LIST? ?-bound LIST?"
 }
 
 source [file join $headroom::root sizing files.tcl]
@@ -338,6 +342,46 @@ proc headroom::stack_margin {name stack results state vdd} {
     expr {$vdd - $sum}
 }
 
+# Least margin over the bound devices at every state: {MARGIN DEVICE STATE}.
+proc headroom::least_margin {block results bound netlist} {
+    variable states
+    if {![llength $bound]} {
+        error "no bound devices"
+    }
+    set least {}
+    set problems {}
+    foreach device $bound {
+        set device [string toupper $device]
+        if {![dict exists $block devices $device]} {
+            lappend problems "$device is not in $netlist"
+            continue
+        }
+        set missing {}
+        foreach state $states {
+            set point [dict get $results $state $device]
+            if {![dict exists $point margin]} {
+                dict set missing $state [dict get $point reason]
+                continue
+            }
+            set margin [dict get $point margin]
+            if {![llength $least] || $margin < [lindex $least 0]} {
+                set least [list $margin $device $state]
+            }
+        }
+        set reasons [lsort -unique [dict values $missing]]
+        if {[dict size $missing] == [llength $states] && [llength $reasons] == 1} {
+            lappend problems "$device has no VDSAT ([lindex $reasons 0])"
+        } elseif {[dict size $missing]} {
+            set parts [lmap {state reason} $missing {string cat "at $state ($reason)"}]
+            lappend problems "$device has no VDSAT [join $parts { or }]"
+        }
+    }
+    if {[llength $problems]} {
+        error "no least margin of the bound devices: [join $problems {; }]"
+    }
+    return $least
+}
+
 # ==============================================================================
 # Report
 # ==============================================================================
@@ -406,9 +450,20 @@ proc headroom::report {block results stacks vdd title} {
             lappend lines "  $name: $text, left [join $margins {, }]"
         }
     }
-    lappend lines ""
+    join $lines \n
+}
 
-    # figures
+# Bound devices and the device and state that set the least margin.
+proc headroom::least_report {bound least} {
+    lassign $least margin device state
+    set names [lmap name $bound {regsub -nocase {^X} $name ""}]
+    join [list "bound devices [join $names {, }]" \
+        "least margin [format %.4f $margin] V, [regsub {^X} $device ""] at $state"] \n
+}
+
+proc headroom::figures {block results stacks vdd least} {
+    variable states
+    set lines {}
     set figures [dict create]
     dict for {name device} [dict get $block devices] {
         set figure [figure_name $name]
@@ -435,6 +490,7 @@ proc headroom::report {block results stacks vdd title} {
                 [stack_margin $name $stack $results $state $vdd]]
         }
     }
+    lappend lines [format "least_margin_v = %.9g" [lindex $least 0]]
     join $lines \n
 }
 
@@ -491,9 +547,10 @@ proc headroom::main {arguments} {
     variable defaults
     variable cell
     variable stacks
+    variable bound
     variable usage
 
-    set options [dict create -stacks $stacks]
+    set options [dict create -stacks $stacks -bound $bound]
     dict for {key value} $defaults {
         dict set options $key [file join $root $value]
     }
@@ -501,7 +558,7 @@ proc headroom::main {arguments} {
         return -code error -errorcode USAGE $usage
     }
     foreach {key value} $arguments {
-        if {$key ni {-corner -rest -peak -netlist -deck -limits -tables -stacks}} {
+        if {$key ni {-corner -rest -peak -netlist -deck -limits -tables -stacks -bound}} {
             return -code error -errorcode USAGE "unknown option $key; $usage"
         }
         dict set options $key $value
@@ -562,7 +619,17 @@ proc headroom::main {arguments} {
 
     set results [evaluate $block $instance $operating [dict get $options -tables] $tables]
     set title "headroom of $cell at $name ($process, $vdd V, $temp C), tables $tables"
-    puts [report $block $results [dict get $options -stacks] $vdd $title]
+    set table [report $block $results [dict get $options -stacks] $vdd $title]
+
+    # The table is printed before a bound device fails, so that the failing
+    # points can be read, but no figure is printed.
+    set bound [dict get $options -bound]
+    if {[catch {least_margin $block $results $bound [dict get $options -netlist]} least]} {
+        puts $table
+        error $least
+    }
+    puts [join [list $table "" [least_report $bound $least] "" \
+        [figures $block $results [dict get $options -stacks] $vdd $least]] \n]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

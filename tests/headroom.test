@@ -43,7 +43,7 @@ proc probe {path args} {
 # The probe on the test files at ss_lv_cold, with the given changes.
 proc run_case {args} {
     set options [dict create -corner ss_lv_cold -netlist $::hand_netlist -deck $::deck \
-        -rest $::rest -peak $::peak -stacks {}]
+        -rest $::rest -peak $::peak -stacks {} -bound XN1]
     probe $::script {*}[dict merge $options $args]
 }
 
@@ -74,7 +74,8 @@ set hand [dict create \
     margin_n1_peak  [expr {0.2 - 0.25942}] \
     vds_p1_peak     0.4 \
     vdsat_p1_peak   0.1973 \
-    margin_p1_peak  [expr {0.4 - 0.1973}]]
+    margin_p1_peak  [expr {0.4 - 0.1973}] \
+    least_margin_v  [expr {0.2 - 0.25942}]]
 
 # Figures that are missing, extra or off the hand values by more than the
 # printed precision.
@@ -146,7 +147,7 @@ test headroom-1.4 {a PMOS read as VDS in place of VSD fails the hand case} -body
     file link -symbolic [file join $mutant sizing] [file join $root sizing]
     exec patch -p1 -d $mutant -i [file join $cases headroom_pmos_sense.patch]
     set options [list -corner ss_lv_cold -netlist $hand_netlist -deck $deck -rest $rest -peak $peak -stacks {} \
-        -limits [file join $root signoff anode_preamp.limits.toml] -tables [file join $root sizing tables]]
+        -bound XN1 -limits [file join $root signoff anode_preamp.limits.toml] -tables [file join $root sizing tables]]
     lassign [probe [file join $mutant sim headroom.tcl] {*}$options] code output
     list $code [hand_misses [figures $output]]
 } -result {0 {{vds_p1_rest missing} {vdsat_p1_rest missing} {margin_p1_rest missing} {vds_p1_peak missing} {vdsat_p1_peak missing} {margin_p1_peak missing}}}
@@ -157,7 +158,8 @@ test headroom-1.4 {a PMOS read as VDS in place of VSD fails the hand case} -body
 
 test headroom-2.1 {figures only for devices on the grid, just inside each edge} -body {
     lassign [run_case -netlist $grid_netlist] code output
-    list $code [lsort -unique [lmap name [dict keys [figures $output]] {lindex [split $name _] 1}]]
+    set names [lsearch -all -inline -regexp [dict keys [figures $output]] {^vds_}]
+    list $code [lsort -unique [lmap name $names {lindex [split $name _] 1}]]
 } -result {0 {edge four n1}}
 
 test headroom-2.2 {devices just past the grid, reversed or untabled are listed with the reason} -body {
@@ -248,7 +250,7 @@ test headroom-4.3 {under signoff the run folder and corner come from the environ
     array set env [list SIGNOFF_DIR $folder SIGNOFF_CORNER ss_lv_cold SIGNOFF_PROCESS ss \
         SIGNOFF_TEMP -40 SIGNOFF_VDD 1.35]
 } -body {
-    lassign [probe $script -netlist $hand_netlist -deck $deck -stacks {}] code output errors
+    lassign [probe $script -netlist $hand_netlist -deck $deck -stacks {} -bound XN1] code output errors
     list $code $errors [hand_misses [figures $output]]
 } -cleanup {
     foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
@@ -279,8 +281,10 @@ test headroom-4.7 {an unknown option is a usage error} -body {
 # stand-alone ngspice run on the schematic
 # ==============================================================================
 
+# Only devices with a VDSAT at ss_lv_cold are bound here, because M1, B and
+# the pfet_01v8 cascodes have none on the schematic there.
 test headroom-5.1 {ss_lv_cold on the schematic: every device listed, margins add up} -body {
-    lassign [probe $script -corner ss_lv_cold] code output errors
+    lassign [probe $script -corner ss_lv_cold -bound {XL XBL XMB XPI}] code output errors
     set found [figures $output]
     set names {}
     foreach line [split [files::slurp [file join $root netlist anode_preamp.spice]] \n] {
@@ -298,10 +302,166 @@ test headroom-5.1 {ss_lv_cold on the schematic: every device listed, margins add
             lappend sums [expr {abs($value - ([dict get $found vds_$rest] - [dict get $found vdsat_$rest])) < 2e-6}]
         }
     }
+    set margins {}
+    foreach device {l bl mb pi} {
+        foreach state {rest peak} {
+            lappend margins [dict get $found margin_${device}_$state]
+        }
+    }
+    set least [tcl::mathfunc::min {*}$margins]
     list $code $errors $unlisted [lsort -unique $sums] [expr {[llength $sums] > 40}] \
         [dict exists $found stack_margin_booster_rest] [dict exists $found stack_margin_booster_peak] \
-        [file isfile [file join $root build headroom ss_lv_cold headroom_peak.raw]]
-} -result {0 {} {} 1 1 1 1 1}
+        [file isfile [file join $root build headroom ss_lv_cold headroom_peak.raw]] \
+        [expr {[dict get $found least_margin_v] == $least}]
+} -result {0 {} {} 1 1 1 1 1 1}
+
+# ==============================================================================
+# least margin of the bound devices
+# ==============================================================================
+
+set bound_netlist [file join $cases headroom_bound.spice]
+set bound_tables  [file join $cases headroom_tables]
+
+# The test tables hold one VDSAT each, at every point of their grid.
+set vdsat {nfet_01v8_lvt 0.1 pfet_01v8_lvt 0.15 nfet_01v8 0.2}
+
+# device: model, margin at rest and at the peak (V)
+set bound_devices {
+    M1  {nfet_01v8_lvt 0.3   0.05}
+    B   {nfet_01v8_lvt 0.4   0.35}
+    L   {pfet_01v8_lvt 0.2   0.15}
+    BL  {pfet_01v8_lvt 0.45  0.55}
+    PI  {pfet_01v8_lvt 0.15  0.1}
+    CI  {pfet_01v8_lvt 0.25  0.2}
+    MB  {nfet_01v8     0.3   0.25}
+    CB  {pfet_01v8_lvt 0.3   0.25}
+    C0  {pfet_01v8_lvt 0.35  0.3}
+    C1  {pfet_01v8_lvt 0.4   0.35}
+    C2  {pfet_01v8_lvt 0.45  0.4}
+    C3  {pfet_01v8_lvt 0.5   0.45}
+    K1  {nfet_01v8     0.005 0.005}
+}
+
+# An operating-point raw file of the given node voltages.
+proc operating_point {name voltages} {
+    set lines [list "Title: * $name" "Date: none" "Plotname: Operating Point" "Flags: real" \
+        "No. Variables: [dict size $voltages]" "No. Points: 1" "Variables:"]
+    set index 0
+    dict for {node value} $voltages {
+        lappend lines "\t$index\tv($node)\tvoltage"
+        incr index
+    }
+    lappend lines "Values:"
+    set prefix " 0"
+    dict for {node value} $voltages {
+        lappend lines "$prefix\t$value"
+        set prefix ""
+    }
+    set path [file join $::outdir $name]
+    files::spit $path [join $lines \n]\n
+    return $path
+}
+
+# Rest and peak files of the bound case, its margins changed by
+# {DEVICE STATE MARGIN ..}. PMOS drains sit below VDD by VSD.
+proc bound_points {changes} {
+    set margins [dict create]
+    dict for {device entry} $::bound_devices {
+        lassign $entry model rest peak
+        dict set margins $device [dict create model $model rest $rest peak $peak]
+    }
+    foreach {device state margin} $changes {
+        dict set margins $device $state $margin
+    }
+    set paths {}
+    foreach state {rest peak} {
+        set voltages [dict create in 0.3 out 0.5 vdd 1.35 x1.gn 0.9 x1.gp 0.45 x1.dk0 0.03]
+        dict for {device entry} $margins {
+            set vds [expr {[dict get $::vdsat [dict get $entry model]] + [dict get $entry $state]}]
+            if {[string match pfet* [dict get $entry model]]} {
+                set vds [expr {1.35 - $vds}]
+            }
+            dict set voltages x1.d[string tolower $device] [format %.9g $vds]
+        }
+        lappend paths [operating_point bound_$state.txt $voltages]
+    }
+    return $paths
+}
+
+# The probe on the bound case with its own list of bound devices.
+proc bound_case {changes args} {
+    lassign [bound_points $changes] rest peak
+    set options [dict create -corner ss_lv_cold -netlist $::bound_netlist -deck $::deck \
+        -tables $::bound_tables -rest $rest -peak $peak -stacks {}]
+    probe $::script {*}[dict merge $options $args]
+}
+
+# exit code, least margin figure and the line naming its device and state
+proc least {result} {
+    lassign $result code output errors
+    set found [figures $output]
+    set value [expr {[dict exists $found least_margin_v] ? [dict get $found least_margin_v] : "-"}]
+    list $code $errors $value [regexp -inline -line {^least margin .*$} $output]
+}
+
+test headroom-6.1 {the least margin is M1 at the peak; unbound devices neither set it nor fail} -body {
+    set result [bound_case {}]
+    set found [figures [lindex $result 1]]
+    set margins [lmap name [dict keys $found] {
+        if {![regexp {^margin_(m1|b|l|bl|pi|ci|mb|cb|c[0-3])_(rest|peak)$} $name]} continue
+        dict get $found $name
+    }]
+    list {*}[least $result] [llength $margins] \
+        [expr {[dict get $found least_margin_v] == [tcl::mathfunc::min {*}$margins]}] \
+        [dict get $found margin_k1_rest] [regexp -line {^K0 .*below the grid's least} [lindex $result 1]] \
+        [regexp -line {^bound devices M1, B, L, BL, PI, CI, MB, CB, C0, C1, C2, C3$} [lindex $result 1]]
+} -result {0 {} 0.05 {{least margin 0.0500 V, M1 at peak}} 24 1 0.005 1 1}
+
+test headroom-6.2 {a least margin just past 0 V is printed negative} -body {
+    least [bound_case {M1 peak -0.001}]
+} -result {0 {} -0.001 {{least margin -0.0010 V, M1 at peak}}}
+
+test headroom-6.3 {a least margin just inside 0 V is printed positive} -body {
+    least [bound_case {M1 peak 0.001}]
+} -result {0 {} 0.001 {{least margin 0.0010 V, M1 at peak}}}
+
+test headroom-6.4 {the device with the least margin sets it, in either order} -body {
+    list [least [bound_case {C3 rest 0.01 MB rest 0.02}]] \
+        [least [bound_case {C3 rest 0.02 MB rest 0.01}]]
+} -result {{0 {} 0.01 {{least margin 0.0100 V, C3 at rest}}} {0 {} 0.01 {{least margin 0.0100 V, MB at rest}}}}
+
+test headroom-6.5 {the state with the least margin sets it, in either order} -body {
+    list [least [bound_case {PI rest 0.011 PI peak 0.012}]] \
+        [least [bound_case {PI rest 0.012 PI peak 0.011}]]
+} -result {{0 {} 0.011 {{least margin 0.0110 V, PI at rest}}} {0 {} 0.011 {{least margin 0.0110 V, PI at peak}}}}
+
+test headroom-6.6 {a bound device missing from the netlist fails without figures} -body {
+    set path [changed $bound_netlist no_c2.spice 15 {}]
+    lassign [bound_case {} -netlist $path] code output errors
+    list $code $errors [dict size [figures $output]]
+} -result [list 1 "headroom: no least margin of the bound devices: XC2 is not in [file join $outdir no_c2.spice]" 0]
+
+test headroom-6.7 {a bound device off the grid fails without figures} -body {
+    lassign [bound_case {BL peak -0.11}] code output errors
+    list $code $errors [dict size [figures $output]]
+} -result {1 {headroom: no least margin of the bound devices: XBL has no VDSAT at peak (VDS 0.04 V is below the grid's least 0.05 V)} 0}
+
+test headroom-6.8 {a bound device whose model has no table fails without figures} -body {
+    set path [changed $bound_netlist untabled_ci.spice 10 \
+        [list "XCI  DCI  GP VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 m=1"]]
+    lassign [bound_case {} -netlist $path] code output errors
+    list $code $errors [dict size [figures $output]]
+} -result {1 {headroom: no least margin of the bound devices: XCI has no VDSAT (no table for sky130_fd_pr__pfet_01v8)} 0}
+
+test headroom-6.9 {a garbled operating point fails without figures} -body {
+    lassign [run_case -rest [file join $cases spice_op_value.txt]] code output errors
+    list $code $errors [dict size [figures $output]]
+} -result {1 {headroom: tests/cases/spice_op_value.txt line 28: "1.35O" is not a value of v(x1.gp) at point 0} 0}
+
+test headroom-6.10 {an empty list of bound devices fails without figures} -body {
+    lassign [bound_case {} -bound {}] code output errors
+    list $code $errors [dict size [figures $output]]
+} -result {1 {headroom: no bound devices} 0}
 
 # A file run on its own reports its failures in its exit status.
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
