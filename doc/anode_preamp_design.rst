@@ -114,6 +114,10 @@ load runs at the edge of saturation at both 1.35 V corners. At ss_lv_cold and th
 mirror devices 80 mV, both in triode. The review asks for VDSAT + 0.1 V on M1, which holds at ss_lv_hot and
 ff_hv_hot and not at ss_lv_cold. The bleed keeps 0.13 V over its VDSAT at ff_hv_hot.
 
+The least margin (VDS less VDSAT) of M1, B, L, BL, PI, CI, MB, CB and C0 to C3, at rest and at the peak, is
+the binding project row headroom, at least 0 V on the extracted block at every corner. A bound device with no
+VDSAT from the tables leaves the row without a figure, so the row fails.
+
 5 Sign-off results
 ==================
 
