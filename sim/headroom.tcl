@@ -22,6 +22,11 @@ namespace eval headroom {
     # rest and at the peak, else the run fails and prints no figures.
     variable bound {XM1 XB XL XBL XPI XCI XMB XCB XC0 XC1 XC2 XC3}
 
+    # Nets whose level is printed as a figure at rest and at the peak: the
+    # input, M1's gate and drain, the mirror gate, the servo's reference and
+    # the cascode line.
+    variable levels {IN X D1 VG VR VC}
+
     variable cell   anode_preamp
     variable states {rest peak}
 
@@ -37,7 +42,7 @@ namespace eval headroom {
     variable fatal {singular matrix}
 
     variable usage "usage: tclsh sim/headroom.tcl ?-corner NAME? ?-rest FILE -peak FILE?\
-        ?-netlist FILE? ?-deck FILE? ?-limits FILE? ?-tables DIR? ?-stacks LIST? ?-bound LIST?"
+        ?-netlist FILE? ?-deck FILE? ?-limits FILE? ?-tables DIR? ?-stacks LIST? ?-bound LIST? ?-levels LIST?"
 }
 
 source [file join $headroom::root sizing files.tcl]
@@ -550,7 +555,9 @@ proc headroom::main {arguments} {
     variable bound
     variable usage
 
-    set options [dict create -stacks $stacks -bound $bound]
+    variable levels
+
+    set options [dict create -stacks $stacks -bound $bound -levels $levels]
     dict for {key value} $defaults {
         dict set options $key [file join $root $value]
     }
@@ -558,7 +565,7 @@ proc headroom::main {arguments} {
         return -code error -errorcode USAGE $usage
     }
     foreach {key value} $arguments {
-        if {$key ni {-corner -rest -peak -netlist -deck -limits -tables -stacks -bound}} {
+        if {$key ni {-corner -rest -peak -netlist -deck -limits -tables -stacks -bound -levels}} {
             return -code error -errorcode USAGE "unknown option $key; $usage"
         }
         dict set options $key $value
@@ -628,8 +635,24 @@ proc headroom::main {arguments} {
         puts $table
         error $least
     }
+    set levels [level_figures $block $instance $operating [dict get $options -levels]]
     puts [join [list $table "" [least_report $bound $least] "" \
-        [figures $block $results [dict get $options -stacks] $vdd $least]] \n]
+        [figures $block $results [dict get $options -stacks] $vdd $least] {*}$levels] \n]
+}
+
+# Net levels as figure lines, level_NET_STATE_v; a net that the operating
+# point does not hold fails the run.
+proc headroom::level_figures {block instance operating nets} {
+    variable states
+    set lines {}
+    foreach state $states {
+        lassign [dict get $operating $state] origin voltages
+        foreach net $nets {
+            set value [net_voltage [string tolower $net] $block $instance $voltages $origin]
+            lappend lines [format "level_%s_%s_v = %.9g" [string tolower $net] $state $value]
+        }
+    }
+    return $lines
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
