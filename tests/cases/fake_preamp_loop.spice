@@ -5,7 +5,7 @@
 * fake_k at fake_f0, a delay of fake_delay and the pole of fake_ro with the
 * gate capacitance fake_cg of M1, which loads the break point.
 .subckt anode_preamp IN OUT G0 G1 G2 G3 VDD VSS
-XM1      VDD   GM1   IN    VSS  sky130_fd_pr__nfet_01v8_lvt L=0.35 W=20 nf=4
+XM1      VDD   GM1   IN    VSS  sky130_fd_pr__nfet_05v0_nvt L=0.9 W=20 nf=4
 Rleak    IN    VSS   1e6 noisy=0
 
 * booster: gain and first pole
@@ -36,7 +36,7 @@ Rsupply  VDD   VSS   1e4 noisy=0
 
 * stand-in for the kit device: gate capacitance, a fixed transconductance and a
 * square-law channel of fake_beta, whose gm follows the DC current
-.subckt sky130_fd_pr__nfet_01v8_lvt d g s b L=1 W=1 nf=1
+.subckt sky130_fd_pr__nfet_05v0_nvt d g s b L=1 W=1 nf=1
 Cgate    g     b     {fake_cg*W/20}
 Gchannel d     s     g s {fake_gm*W/20}
 Bsquare  d     s     I = {fake_beta*W/20}*max(V(g,s), 0)^2
