@@ -212,7 +212,7 @@ test predict-5.1 {the landed netlist is read with its ports and every device} -b
     set block [predict::read_netlist [file join $root netlist anode_preamp.spice]]
     list [dict get $block ports] [dict size [dict get $block devices]] \
         [dict get $block devices xm1 nodes] [dict get $block devices xm1 w]
-} -result {{IN OUT G0 G1 G2 G3 VDD VSS} 80 {D1 X IN VSS} 81.4}
+} -result {{IN OUT G0 G1 G2 G3 VDD VSS} 89 {D1 X IN VSS} 76.1}
 
 test predict-5.2 {an element that is not a kit device fails} -body {
     set path [file join $scratch ideal.spice]

@@ -6,19 +6,20 @@ namespace eval netlist_compare {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # ==========================================================================
-    # design intent of revision 2
+    # design intent of revision 3
     # ==========================================================================
 
     variable expected_header {.subckt anode_preamp IN OUT G0 G1 G2 G3 VDD VSS}
 
     # Transistors add up W * m, resistors L * m (the 0p35 model fixes W).
     variable expected_devices {
-        sky130_fd_pr__nfet_01v8          {count 34 width   108.46}
-        sky130_fd_pr__nfet_01v8_lvt      {count  2 width    396.2}
-        sky130_fd_pr__pfet_01v8          {count 23 width    89.08}
-        sky130_fd_pr__pfet_01v8_lvt      {count 16 width   408.67}
-        sky130_fd_pr__res_high_po_0p35   {count  2 length   23.89}
-        sky130_fd_pr__res_xhigh_po_0p35  {count  3 length     105}
+        sky130_fd_pr__nfet_01v8          {count 36 width   120.88}
+        sky130_fd_pr__nfet_01v8_lvt      {count  3 width    330.8}
+        sky130_fd_pr__nfet_05v0_nvt      {count  1 width     76.1}
+        sky130_fd_pr__pfet_01v8          {count 25 width    186.5}
+        sky130_fd_pr__pfet_01v8_lvt      {count 18 width   552.95}
+        sky130_fd_pr__res_high_po_0p35   {count  2 length   23.05}
+        sky130_fd_pr__res_xhigh_po_0p35  {count  4 length     126}
     }
 
     variable tolerance 1e-6
