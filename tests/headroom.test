@@ -463,10 +463,10 @@ test headroom-6.7 {a bound device off the grid fails without figures} -body {
 
 test headroom-6.8 {a bound device whose model has no table fails without figures} -body {
     set path [changed $bound_netlist untabled_ci.spice 10 \
-        [list "XCI  DCI  GP VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 m=1"]]
+        [list "XCI  DCI  GP VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.5 W=5 nf=1 m=1"]]
     lassign [bound_case {} -netlist $path] code output errors
     list $code $errors [dict size [figures $output]]
-} -result {1 {headroom: no least margin of the bound devices: XCI has no VDSAT (no table for sky130_fd_pr__pfet_01v8)} 0}
+} -result {1 {headroom: no least margin of the bound devices: XCI has no VDSAT (no table for sky130_fd_pr__pfet_01v8_hvt)} 0}
 
 test headroom-6.9 {a garbled operating point fails without figures} -body {
     lassign [run_case -rest [file join $cases spice_op_value.txt]] code output errors
