@@ -43,7 +43,7 @@ proc probe {path args} {
 # The probe on the test files at ss_lv_cold, with the given changes.
 proc run_case {args} {
     set options [dict create -corner ss_lv_cold -netlist $::hand_netlist -deck $::deck \
-        -rest $::rest -peak $::peak -stacks {} -bound XN1]
+        -rest $::rest -peak $::peak -stacks {} -bound XN1 -levels {}]
     probe $::script {*}[dict merge $options $args]
 }
 
@@ -147,7 +147,7 @@ test headroom-1.4 {a PMOS read as VDS in place of VSD fails the hand case} -body
     file link -symbolic [file join $mutant sizing] [file join $root sizing]
     exec patch -p1 -d $mutant -i [file join $cases headroom_pmos_sense.patch]
     set options [list -corner ss_lv_cold -netlist $hand_netlist -deck $deck -rest $rest -peak $peak -stacks {} \
-        -bound XN1 -limits [file join $root signoff anode_preamp.limits.toml] -tables [file join $root sizing tables]]
+        -bound XN1 -levels {} -limits [file join $root signoff anode_preamp.limits.toml] -tables [file join $root sizing tables]]
     lassign [probe [file join $mutant sim headroom.tcl] {*}$options] code output
     list $code [hand_misses [figures $output]]
 } -result {0 {{vds_p1_rest missing} {vdsat_p1_rest missing} {margin_p1_rest missing} {vds_p1_peak missing} {vdsat_p1_peak missing} {margin_p1_peak missing}}}
@@ -265,7 +265,7 @@ test headroom-4.3 {under signoff the run folder and corner come from the environ
     array set env [list SIGNOFF_DIR $folder SIGNOFF_CORNER ss_lv_cold SIGNOFF_PROCESS ss \
         SIGNOFF_TEMP -40 SIGNOFF_VDD 1.35]
 } -body {
-    lassign [probe $script -netlist $hand_netlist -deck $deck -stacks {} -bound XN1] code output errors
+    lassign [probe $script -netlist $hand_netlist -deck $deck -stacks {} -bound XN1 -levels {}] code output errors
     list $code $errors [hand_misses [figures $output]]
 } -cleanup {
     foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
@@ -292,14 +292,26 @@ test headroom-4.7 {an unknown option is a usage error} -body {
     lindex [run_case -nokit 1] 0
 } -result 2
 
+# Net levels of the hand case, read from headroom_rest.txt and
+# headroom_peak.txt: IN is a port (v(in)), GN and DP inner nets, VSS ground.
+test headroom-4.8 {net levels are printed for both states, ports, inner nets and ground} -body {
+    lassign [run_case -levels {IN GN DP VSS}] code output
+    set found [figures $output]
+    list $code [lmap name {level_in_rest_v level_gn_rest_v level_dp_rest_v level_vss_rest_v
+        level_in_peak_v level_gn_peak_v level_dp_peak_v level_vss_peak_v} {dict get $found $name}]
+} -result {0 {0.3 1.2 0.3 0 0.28 1.3 0.95 0}}
+
+test headroom-4.9 {a level net that the operating point lacks fails without figures} -body {
+    lassign [run_case -levels {IN VG}] code output errors
+    list $code [regexp -line {^least_margin_v} $output] $errors
+} -match glob -result {1 0 {headroom: *headroom_rest.txt: no voltage of net VG (v(x1.vg))}}
+
 # ==============================================================================
 # stand-alone ngspice run on the schematic
 # ==============================================================================
 
-# Only devices with a VDSAT at ss_lv_cold are bound here, because M1, B and
-# the pfet_01v8 cascodes have none on the schematic there.
 test headroom-5.1 {ss_lv_cold on the schematic: every device listed, margins add up} -body {
-    lassign [probe $script -corner ss_lv_cold -bound {XL XBL XMB XPI}] code output errors
+    lassign [probe $script -corner ss_lv_cold] code output errors
     set found [figures $output]
     set names {}
     foreach line [split [files::slurp [file join $root netlist anode_preamp.spice]] \n] {
@@ -318,17 +330,20 @@ test headroom-5.1 {ss_lv_cold on the schematic: every device listed, margins add
         }
     }
     set margins {}
-    foreach device {l bl mb pi} {
+    foreach device {m1 b l bl pi ci mb cb c0 c1 c2 c3} {
         foreach state {rest peak} {
             lappend margins [dict get $found margin_${device}_$state]
         }
     }
+    set levels [lmap net {in x d1 vg vr vc} {
+        expr {[dict exists $found level_${net}_rest_v] && [dict exists $found level_${net}_peak_v]}
+    }]
     set least [tcl::mathfunc::min {*}$margins]
     list $code $errors $unlisted [lsort -unique $sums] [expr {[llength $sums] > 40}] \
         [dict exists $found stack_margin_booster_rest] [dict exists $found stack_margin_booster_peak] \
         [file isfile [file join $root build headroom ss_lv_cold headroom_peak.raw]] \
-        [expr {[dict get $found least_margin_v] == $least}]
-} -result {0 {} {} 1 1 1 1 1 1}
+        [expr {[dict get $found least_margin_v] == $least}] [lsort -unique $levels]
+} -result {0 {} {} 1 1 1 1 1 1 1}
 
 # ==============================================================================
 # least margin of the bound devices
@@ -407,7 +422,7 @@ proc bound_points {changes} {
 proc bound_case {changes args} {
     lassign [bound_points $changes] rest peak
     set options [dict create -corner ss_lv_cold -netlist $::bound_netlist -deck $::deck \
-        -tables $::bound_tables -rest $rest -peak $peak -stacks {}]
+        -tables $::bound_tables -rest $rest -peak $peak -stacks {} -levels {}]
     probe $::script {*}[dict merge $options $args]
 }
 

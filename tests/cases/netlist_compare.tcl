@@ -13,11 +13,11 @@ namespace eval netlist_compare {
 
     # Transistors add up W * m, resistors L * m (the 0p35 model fixes W).
     variable expected_devices {
-        sky130_fd_pr__nfet_01v8          {count 36 width   120.88}
+        sky130_fd_pr__nfet_01v8          {count 36 width   115.88}
         sky130_fd_pr__nfet_01v8_lvt      {count  3 width    330.8}
         sky130_fd_pr__nfet_05v0_nvt      {count  1 width     76.1}
         sky130_fd_pr__pfet_01v8          {count 25 width    186.5}
-        sky130_fd_pr__pfet_01v8_lvt      {count 18 width   552.95}
+        sky130_fd_pr__pfet_01v8_lvt      {count 18 width   478.62}
         sky130_fd_pr__res_high_po_0p35   {count  2 length   23.05}
         sky130_fd_pr__res_xhigh_po_0p35  {count  4 length     126}
     }
