@@ -36,8 +36,14 @@ proc reuse::variant {text cards} {
 proc reuse::worst {path} {
     set rows [lrange [split [string trim [files::slurp $path]] \n] 1 end]
     set found [dict create]
+    set line 1
     foreach row $rows {
-        lassign [split $row ,] runner bench corner figure index value
+        incr line
+        set fields [split $row ,]
+        lassign $fields runner bench corner figure index value
+        if {[llength $fields] != 6 || [catch {expr {double($value)}}]} {
+            error "$path line $line: garbled row \"$row\""
+        }
         set key [list $bench $corner]
         set worse [expr {$bench eq "psrr" ? "min" : "max"}]
         if {![dict exists $found $key]} {

@@ -42,7 +42,7 @@ proc servo::broken {path} {
     join $lines \n
 }
 
-proc servo::run {corner_name anode folder} {
+proc servo::run {corner_name anode folder {netlist netlist/anode_preamp.spice}} {
     variable root
     variable cell
     set corners [runner::corners [file join $root signoff anode_preamp.limits.toml]]
@@ -50,7 +50,7 @@ proc servo::run {corner_name anode folder} {
         {options {wnflag=1 klu} include {sim/nodeset.spice}}]
     set deck [file join $folder $corner_name-[expr {$anode > 0 ? "peak" : "rest"}].spice]
     files::spit $deck [join [list "* servo loop at $corner_name" $header \
-        [broken [file join $root netlist $cell.spice]] \
+        [broken [file join $root $netlist]] \
         "vdd vdd 0 {vdd}" "vg0 g0 0 {vdd}" "vg1 g1 0 {vdd}" "vg2 g2 0 {vdd}" "vg3 g3 0 {vdd}" \
         "x1 in out g0 g1 g2 g3 vdd 0 $cell" "ianode in 0 dc $anode" "cin in 0 10p" \
         "vsense out vcm 0" "vcm vcm 0 0.5" \
