@@ -22,6 +22,7 @@ proc servo::broken {path} {
     variable net
     set lines {}
     set moved 0
+    set placed 0
     foreach line [split [files::slurp $path] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[string equal -nocase [lindex $words 0] $sense]} {
@@ -31,8 +32,9 @@ proc servo::broken {path} {
             set line [join [lreplace $words 2 2 DTAP]]
             incr moved
         }
-        if {[string equal -nocase [lindex $words 0] .ends] && $moved == 1} {
+        if {[string equal -nocase [lindex $words 0] .ends] && $moved == 1 && !$placed} {
             lappend lines "LBRK DTAP $net 1e9" "CBRK DTAP DINJ 1" "VINJ DINJ 0 dc 0 ac 1"
+            set placed 1
         }
         lappend lines $line
     }
