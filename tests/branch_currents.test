@@ -204,6 +204,38 @@ test branch_currents-6.1 {a model the kit lacks makes ngspice fail, and the stud
 } -match glob -result {1 {*branch_currents: ngspice failed on */tt-rest.spice: Error: unknown subckt: *nfet_bogus* (see */tt-rest.log)}}
 
 # ==============================================================================
+# Gain code
+# ==============================================================================
+test branch_currents-8.1 {code 0 puts every gain pin at 0 V} -body {
+    currents::pins 0
+} -result {{vg0 g0 0 0} {vg1 g1 0 0} {vg2 g2 0 0} {vg3 g3 0 0}}
+
+test branch_currents-8.2 {code 5 puts G0 and G2 at VDD, G1 and G3 at 0 V} -body {
+    currents::pins 5
+} -result {{vg0 g0 0 {vdd}} {vg1 g1 0 0} {vg2 g2 0 {vdd}} {vg3 g3 0 0}}
+
+test branch_currents-8.3 {code 10 puts G1 and G3 at VDD, G0 and G2 at 0 V} -body {
+    currents::pins 10
+} -result {{vg0 g0 0 0} {vg1 g1 0 {vdd}} {vg2 g2 0 0} {vg3 g3 0 {vdd}}}
+
+test branch_currents-8.4 {the deck keeps code 15 unless told} -body {
+    set deck [currents::deck tt 0 $pair {XB nfet_01v8}]
+    list [string match "*vg0 g0 0 {vdd}*vg3 g3 0 {vdd}*" $deck] [string match "*vg0 g0 0 0*" $deck]
+} -result {1 0}
+
+test branch_currents-8.7 {a current under 1 nA prints in exponent form, one over it in uA} -body {
+    currents::row ff_hv_hot rest {XC0 2.68e-6 XC1 0.0011 supply 280.2} {XC0 XC1}
+} -result {ff_hv_hot   rest   2.680e-06      0.001    280.200}
+
+test branch_currents-8.5 {code 16 fails before any run} -body {
+    study code16 -netlist $pair -corners tt -devices {XB XM1} -code 16
+} -match glob -result {1 {*code 16 is not an integer from 0 to 15*}}
+
+test branch_currents-8.6 {a code that is not a number fails} -body {
+    study codex -netlist $pair -corners tt -devices {XB XM1} -code x3
+} -match glob -result {1 {*code x3 is not an integer from 0 to 15*}}
+
+# ==============================================================================
 # Landed netlist at tt
 # ==============================================================================
 file mkdir [file join $runs landed]

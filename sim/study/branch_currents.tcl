@@ -68,9 +68,20 @@ proc currents::models {path devices} {
 # Deck and run
 # ==============================================================================
 
-# The gain pins at VDD give code 15. OUT is held through the 0 V source
-# VSENSE.
-proc currents::deck {corner_name anode netlist models} {
+# Gain pin levels of a code, G0 first
+proc currents::pins {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        error "code $code is not an integer from 0 to 15"
+    }
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "vg$bit g$bit 0 [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]"
+    }
+    return $lines
+}
+
+# OUT is held through the 0 V source VSENSE.
+proc currents::deck {corner_name anode netlist models {code 15}} {
     variable root
     variable cell
     variable prefix
@@ -83,7 +94,7 @@ proc currents::deck {corner_name anode netlist models} {
         {options {wnflag=1 klu} include {sim/nodeset.spice}}]
     set lines [list "* branch currents at $corner_name, anode $anode A" $header \
         [files::slurp $netlist] \
-        "vdd vdd 0 {vdd}" "vg0 g0 0 {vdd}" "vg1 g1 0 {vdd}" "vg2 g2 0 {vdd}" "vg3 g3 0 {vdd}" \
+        "vdd vdd 0 {vdd}" {*}[pins $code] \
         "x1 in out g0 g1 g2 g3 vdd 0 $cell" "ianode in 0 dc $anode" \
         "vsense out vcm 0" "vcm vcm 0 $out" \
         ".control" "set num_threads=1" "op"]
@@ -129,11 +140,11 @@ proc currents::parse {text devices source} {
 }
 
 # Currents in uA of one corner and state, as {DEVICE VALUE ... supply VALUE}
-proc currents::run {corner_name state anode netlist devices folder} {
+proc currents::run {corner_name state anode netlist devices folder {code 15}} {
     set models [models $netlist $devices]
     set deck [file join $folder $corner_name-$state.spice]
     set log  [file join $folder $corner_name-$state.log]
-    files::spit $deck [deck $corner_name $anode $netlist $models]
+    files::spit $deck [deck $corner_name $anode $netlist $models $code]
 
     set status [catch {exec ngspice -b $deck 2>@1} output]
     files::spit $log $output\n
@@ -183,8 +194,12 @@ proc currents::row {corner_name state values devices} {
         dict set values XB+XM1 [expr {[dict get $values XB] + [dict get $values XM1]}]
     }
     set line [format "%-11s %-5s" $corner_name $state]
+    # Leakage of an off device would read 0.000, so currents under 1 nA
+    # print in exponent form.
     foreach name [columns $devices] {
-        append line [format " %[width $name].3f" [dict get $values $name]]
+        set value [dict get $values $name]
+        set form [expr {abs($value) < 1e-3 && $value != 0 ? "e" : "f"}]
+        append line [format " %[width $name].3$form" $value]
     }
     return $line
 }
@@ -196,16 +211,17 @@ proc currents::main {arguments} {
     variable root
     variable devices
     variable states
-    set known {-netlist -corners -devices -folder}
+    set known {-netlist -corners -devices -folder -code}
     if {[llength $arguments] % 2} {
-        error "usage: tclsh sim/study/branch_currents.tcl ?-netlist PATH? ?-corners LIST? ?-devices LIST? ?-folder DIR?"
+        error "usage: tclsh sim/study/branch_currents.tcl ?-netlist PATH? ?-corners LIST? ?-devices LIST? ?-folder DIR? ?-code N?"
     }
     set corners [runner::corners [file join $root signoff anode_preamp.limits.toml]]
     set options [dict create \
         -netlist [file join $root netlist anode_preamp.spice] \
         -corners [dict keys $corners] \
         -devices $devices \
-        -folder  [file join $root build branch_currents]]
+        -folder  [file join $root build branch_currents] \
+        -code    15]
     foreach {name value} $arguments {
         if {$name ni $known} {
             error "unknown option $name, expected one of $known"
@@ -226,13 +242,15 @@ proc currents::main {arguments} {
         }
     }
     models $netlist $chosen
+    set code [dict get $options -code]
+    pins $code
     file mkdir $folder
 
-    puts "drain currents and supply current in uA, code 15, OUT at $currents::out V, peak at 20 uA anode"
+    puts "drain currents and supply current in uA, code $code, OUT at $currents::out V, peak at 20 uA anode"
     puts [heading $chosen]
     foreach corner_name [dict get $options -corners] {
         foreach {state anode} $states {
-            set values [run $corner_name $state $anode $netlist $chosen $folder]
+            set values [run $corner_name $state $anode $netlist $chosen $folder $code]
             puts [row $corner_name $state $values $chosen]
         }
     }
