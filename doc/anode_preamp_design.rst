@@ -1,40 +1,58 @@
 ======================================
-anode_preamp: design notes, revision 2
+anode_preamp: design notes, revision 3
 ======================================
 
 1 Circuit
 =========
 
-The block is a regulated common-gate stage. The anode sinks its current out of IN. M1 (nfet_01v8_lvt) has its
-source at IN and copies the anode current into node D1, while MB sinks the quiescent current IQ from IN. The
-booster XB is one common-source nfet_01v8_lvt with its gate at IN and its drain at X, which is the gate of M1.
-IN therefore sits at the booster's VGS, 0.40 to 0.51 V over the corners, and no reference voltage is needed. The
-input impedance is 1/(gm1 (1 + A)), with A the booster's gain at X.
+The block is a regulated common-gate stage. The anode sinks its current out of IN. M1 has its source at IN and
+copies the anode current into node D1, while MB sinks the quiescent current IQ (16 IREF) from IN. The booster XB
+is one common-source nfet_01v8_lvt with its gate at IN and its drain at X, which is the gate of M1. IN therefore
+sits at the booster's VGS, 0.43 to 0.53 V over the corners on the extracted block (section 4.1), and no
+reference voltage is needed. The input impedance is 1/(gm1 (1 + A)), with A the booster's gain at X.
 
-The booster's load XL is a pfet_01v8_lvt of L = 1 um at a low gm/ID, mirrored from XLR. The loop is compensated
-at X by a series res_high_po (RZ) and an NMOS capacitor (CZ), so X looks resistive above the zero and the loop
-that the 10 pF source closes has one dominant pole at IN. X drives only the gate of M1, and XB and XM1 are placed
-side by side to keep X short.
+M1 is a native nfet_05v0_nvt of L = 0.9 um with its body at VSS. Its VGS at the rest current is only 0.18 to 0.33 V
+with its source at IN, so X sits close above IN and the booster's load keeps its headroom at ss_lv_cold, where
+the nfet_01v8_lvt of revision 2 left it at the edge of saturation. The load XL is a pfet_01v8_lvt of L = 1 um at
+a low gm/ID, mirrored from XLR through the filter RL. Its gate filter capacitor FL returns to IN instead of VDD
+(current reuse). Above the filter's corner the load's gate follows IN, so the load adds its gm to the booster's
+at the same current. The loop is compensated at X by a series res_high_po (RZ) and an NMOS capacitor (CZ), so X
+looks resistive above the zero and the loop that the 10 pF source closes has one dominant pole at IN. X drives
+only the gate of M1, and XB and XM1 are placed side by side to keep X short.
 
-D1 holds the input of the PMOS mirror, a low-voltage cascode (PI with its cascode CI, gates on D1) and the bleed
-XBL. The bleed carries most of IQ, so the mirror rests at about 5 IREF while M1 carries IQ of 13 IREF. The base leg
-(8 units) is always on, and the binary legs have 1, 2, 4 and 8 units, so G = (8 + code)/16. Each leg's cascode
-gate is switched between VC (on) and VDD (off), an AC ground, so the switch adds no pole. The leg cascodes and the
-switches are pfet_01v8. A leg that is switched off carries 10 to 80 fA at ff_hv_hot and code 0 (schematic
-operating point), where the first cut's lvt cascodes leaked 0.3 to 2.7 uA per leg.
+D1 holds the input of the PMOS mirror, a low-voltage cascode (PI with its cascode CI) and the bleed XBL, which
+carries most of IQ. The mirror's gates (net VG) are not tied to D1. A servo holds D1 at VR, a drop below VDD set by
+IREF. Its pair XDA (gate on D1) and XDB (gate on VR), with the tail XDT (about 0.05 IREF) and the PMOS load XDL and
+XDM, drives VG, so the mirror's input carries the current that keeps D1 at VR. VR is VDD less the drop of XRR
+(res_xhigh_po, about 120 kohm) that carries 1 IREF from XRK, 0.45 to 0.67 V over the corners (section 4.1). D1
+therefore no longer sits at the mirror diode's VSG, which spans 0.29 to 0.69 V over the corners, and the shift of
+VG below D1 changes sign between ss_lv_cold and ff_hv_hot as the window of the plan asks (section 4.2). The servo's
+tail and XRK's current come from VDD, and only the gate of XDA sits on D1, so no bias current leaves D1 to be
+copied to OUT. Two anti-parallel pfet_01v8 capacitors (XQA and XQB, 10 by 10 um) between VG and D1 set the servo's
+dominant pole (section 4.3).
+
+The base leg (8 units) is always on, and the binary legs have 1, 2, 4 and 8 units, so G = (8 + code)/16. Each
+leg's cascode gate is switched between VC (on) and VDD (off), an AC ground, so the switch adds no pole. The
+cascodes XCI, XCB and XC0 to XC3 are pfet_01v8 of L = 0.25 um at twice the width of revision 2, which lowers
+their VDSAT, because XCI's headroom binds at ff_hv_hot. A leg that is switched off carries 2.7 to 21 pA at
+ff_hv_hot and code 0 in the schematic's operating point (``tclsh sim/study/branch_currents.tcl -code 0`` at
+commit a43e9db), against 10 to 80 fA with revision 2's cascodes of L = 0.5 um.
 
 Cancellation sinks (nfet_01v8, L = 4 um) remove G times the rest current from OUT. Their reference XKR takes its
-current from the PMOS reference line through XKP. Each sink has a series switch driven by the true code line.
+current from the PMOS reference line through XKP, a fixed copy of IREF. Each sink has a series switch driven by
+the true code line.
 
-A beta multiplier (MN1, MN2, MP1, MP2 and RS) with a start-up branch (MSA, MSB, MSC) supplies IREF, about 3.6 uA at
-tt. RS and RZ are res_high_po, whose model is linear. The res_xhigh_po model's resistance falls with the voltage
+A beta multiplier (MN1, MN2, MP1, MP2 and RS) with a start-up branch (MSA, MSB, MSC) supplies IREF, 3.6 uA at tt.
+RS and RZ are res_high_po, whose model is linear. The res_xhigh_po model's resistance falls with the voltage
 across it and turns negative at some 100 V, and with RS in res_xhigh_po gmin stepping settled on false operating
-points with the reference off on the extracted block, in four of five sign-off runs (one or two points each;
-NRS sat near 1e8 V in the three points that were examined). The res_high_po reference also spreads less over the corners (2.6 to 5.0 uA against 2.3 to 5.5 uA).
+points with the reference off on the extracted block. The res_high_po reference also spreads less over the
+corners (2.6 to 5.0 uA against 2.3 to 5.5 uA).
 
-The gate lines of MB, the booster load and the bleed (VBNF, VBL, VBB) and the sink reference VK are filtered
-by res_xhigh_po of 35 um and MOS capacitors of 100 um2, because the reference's noise reached the input through
-them (``doc/noise_supply_study.rst``, attempt 2).
+The gate lines of MB, the booster load and the bleed (VBNF, VBL, VBB) and the sink reference VK are filtered by
+res_xhigh_po of 35 um and MOS capacitors of 100 um2 (FN, FL, FB and FK), because the reference's noise reached
+the input through them (``doc/noise_supply_study.rst``, attempt 2). FN and FK are nfet_01v8 with the gate on the
+line and drain, source and body at VSS. Revision 2 drew them with the drain on the line and the gate on VSS,
+which put no gate capacitance on VBNF and VK.
 
 2 Ports
 =======
@@ -44,161 +62,276 @@ The ports are listed in the following table.
 ======  =====  ==============================================================
 Port    Dir    Function
 ======  =====  ==============================================================
-IN      in     anode input at the booster's VGS (0.40 to 0.51 V), sinks the anode current
+IN      in     anode input at the booster's VGS (0.43 to 0.53 V), sinks the anode current
 OUT     out    output current into the network node, 0.35 V in every bench
 G0..G3  in     gain code, G3 is the MSB, driven to VDD or VSS
 VDD     pwr    1.5 V nominal, 1.35 V and 1.65 V extremes
 VSS     pwr    ground and substrate
 ======  =====  ==============================================================
 
-The output level of the benches (vout_cm, 0.35 V) is set by the network budget of eight channels. A spread event
-at code 15 lifts the centre node by about 0.52 V, and 1 uA of rest current per channel adds 66 mV, so the node
-stays under the 1.0 V output range from 0.35 V.
+IN's level is the booster's VGS at its current, measured by the headroom bench of the sign-off run at commit
+1e51a02 on the extracted block with the corner passives: 0.475 V at tt, 0.530 V at ss_lv_cold, 0.457 V at
+ss_lv_hot, 0.501 V at ff_hv_cold and 0.432 V at ff_hv_hot, at rest. The output level of the benches (vout_cm, 0.35
+V) is set by the network budget of eight channels (pending row design:range:spread-event).
 
 3 Sizing
 ========
 
 ``make size`` sizes the booster, M1, the booster load with its reference and the bleed with its reference from
-``sizing/specs/anode_preamp.tcl`` (gm/ID at tt). The other devices are set by ratio to their references and keep
-the unit fingers drawn in the schematic. The devices are listed in the following table, with the current at tt
-in units of IREF.
+``sizing/specs/anode_preamp.tcl`` (gm/ID or ID/W at tt). M1 is sized from the nfet_05v0_nvt tables at its VSB
+of 0.47 V. The other devices are set by ratio to their references and keep the unit fingers drawn in the
+schematic. The devices are listed in the following table, with the drain current at tt, code 15 and rest in the
+schematic's operating point, as ``make predict`` at commit 1e51a02 prints it.
 
-==============  ===================  ===========  ======  =========  ========  ======================================
-Device          Type                 W (um)       L (um)  nf         Current   Role
-==============  ===================  ===========  ======  =========  ========  ======================================
-XB              nfet_01v8_lvt        314.8        0.5     40         30 IREF   booster, gm/ID 22.6 at tt
-XL, XLR         pfet_01v8_lvt        70.5, 2.3    1       9, 1       30, 1     booster load, gm/ID 8.3
-RZ              res_high_po          0.35         2.84    -          -         lead zero at X, about 3.8 kohm
-CZ              nfet_01v8            10           10      1          -         lead capacitor at X
-XM1             nfet_01v8_lvt        81.4         0.35    11         13 IREF   common gate, gm/ID 22.6 at tt
-XMB             nfet_01v8            26           2       13         13 IREF   sink at IN
-XBL, XBR        pfet_01v8_lvt        197.8, 24.7  2       25, 4      8, 1      bleed into D1 and its reference
-XPI, XCI        lvt, pfet_01v8       32           0.5     16         5 IREF    mirror input and its cascode
-XPB, XCB        lvt, pfet_01v8       16           0.5     8          2.5 IREF  base leg, 8 units
-XP0..XP3        pfet_01v8_lvt        2 to 16      0.5     1 to 8     G 5 IREF  binary legs, 1, 2, 4, 8 units
-XC0..XC3        pfet_01v8            2 to 16      0.5     1 to 8     -         switched leg cascodes
-XKR, XKP        nfet_01v8, lvt       8, 11        4, 2    16, 1      5.5 IREF  sink reference, 16 units
-XKB, XK0..      nfet_01v8            4, 0.5 to 4  4       8, 1 to 8  -         cancellation sinks, 8 and 1 to 8 units
-MVC, NVC        pfet_01v8, nfet      1, 2         1, 2    1          1 IREF    cascode bias VC
-RS              res_high_po          0.35         21.05   -          IREF      reference resistor, about 21.9 kohm
-RN, RL, RB      res_xhigh_po         0.35         35      -          -         bias line filters, about 200 kohm
-FN, FL, FB, FK  nfet, pfet_01v8_lvt  10           10      1          -         bias line filter capacitors
-==============  ===================  ===========  ======  =========  ========  ======================================
+==============  ===================  =============  =========  =========  ==========  ======================================
+Device          Type                 W (um)         L (um)     nf         ID (uA)     Role
+==============  ===================  =============  =========  =========  ==========  ======================================
+XB              nfet_01v8_lvt        314.8          0.5        40         91.8        booster
+XL, XLR         pfet_01v8_lvt        70.47, 2.31    1          9, 1       91.8, 3.6   booster load, gm/ID 8.3
+RZ              res_high_po          0.35           2          -          -           lead zero at X, about 3 kohm
+CZ              nfet_01v8            15             10         1          -           lead capacitor at X
+XM1             nfet_05v0_nvt        76.1           0.9        10         56.5        common gate, native
+XMB             nfet_01v8            32             2          16         56.5        sink at IN, 16 IREF
+XBL, XBR        pfet_01v8_lvt        271.95, 24.72  2          35, 4      37.5, 3.7   bleed into D1 and its reference
+XPI, XCI        lvt, pfet_01v8       32, 64         0.5, 0.25  16, 32     19.1        mirror input and its cascode
+XPB, XCB        lvt, pfet_01v8       16, 32         0.5, 0.25  8, 16      9.6         base leg, 8 units
+XP0..XP3        pfet_01v8_lvt        2 to 16        0.5        1 to 8     1.2 to 9.6  binary legs, 1, 2, 4, 8 units
+XC0..XC3        pfet_01v8            4 to 32        0.25       2 to 16    -           switched leg cascodes
+XDA, XDB        nfet_01v8_lvt        8              1          1          0.1         servo pair, gates on D1 and VR
+XDT             nfet_01v8            0.42           8          1          0.2         servo tail
+XDL, XDM        pfet_01v8_lvt        2              1          1          0.1         servo load, XDM drives VG
+XRR, XRK        res_xhigh_po, nfet   0.35, 2        21, 2      -, 1       3.6         servo reference VR, about 120 kohm
+XQA, XQB        pfet_01v8            10             10         1          -           servo capacitors between VG and D1
+XKR, XKP        nfet_01v8, lvt       2, 2.75        4, 2       4, 1       4.9         sink reference
+XKB, XK0..      nfet_01v8            4, 0.5 to 4    4          8, 1 to 8  -           cancellation sinks, 8 and 1 to 8 units
+MVC, NVC        pfet_01v8, nfet      0.42, 2        0.7, 2     1          3.4         cascode bias VC
+RS              res_high_po          0.35           21.05      -          3.6         reference resistor, about 21.9 kohm
+RN, RL, RB      res_xhigh_po         0.35           35         -          -           bias line filters, about 200 kohm
+FN, FL, FB, FK  nfet, pfet_01v8_lvt  10             10         1          -           bias line filter capacitors
+==============  ===================  =============  =========  =========  ==========  ======================================
+
+Booster and M1 together draw 211 uA at ff_hv_hot at rest in the schematic's operating point at code 15 (134.8
+and 76.6 uA, ``tclsh sim/study/branch_currents.tcl`` at commit a43e9db), against about 200 uA in the plan's
+supply budget. The block holds the idd row with them (section 5).
 
 4 Headroom at 1.35 V
 ====================
 
-The headroom of the devices that bind at 1.35 V is listed in the following table, at code 15, with VDS (VSD
-for PMOS) and VDSAT from the sizing tool's tables, at rest and at the 20 uA anode peak. It was printed by
-``make headroom CORNER=ss_lv_cold`` (and ``CORNER=ss_lv_hot``, ``CORNER=ff_hv_hot``) on the schematic with typical
-passives. A dash marks a point below the tables' least VDS of 0.05 V.
+4.1 Levels and margins
+----------------------
 
-=====================  ===================  ===================  ===================
-Device, VDS / VDSAT    ss_lv_cold           ss_lv_hot            ff_hv_hot
-(V), rest and peak
-=====================  ===================  ===================  ===================
-XL, booster load       0.155 / 0.152        0.311 / 0.246        0.732 / 0.261
-                       0.126 / 0.152        0.294 / 0.246        0.713 / 0.261
-XM1                    0.123 / 0.047        0.416 / 0.073        0.965 / 0.068
-                       0.034 / -            0.334 / 0.078        0.878 / 0.073
-XPI, mirror input      0.116 / 0.083        0.213 / 0.128        0.209 / 0.130
-                       0.080 / 0.142        0.170 / 0.183        0.185 / 0.187
-XBL, bleed             0.699 / 0.089        0.475 / 0.137        0.273 / 0.148
-                       0.791 / 0.089        0.558 / 0.137        0.360 / 0.148
-XMB                    0.528 / 0.128        0.459 / 0.210        0.412 / 0.197
-=====================  ===================  ===================  ===================
+The headroom bench of the sign-off run checks the least margin (VDS less VDSAT from the tool's tables) of M1,
+the booster, its load, the bleed, XPI, XCI, MB and the leg cascodes, at rest and at the 20 uA peak, code 15, on
+the extracted block with the corner passives and the block's own reference. The least margin is the binding
+project row headroom (at least 0 V at every corner). The bench also prints the levels of the inner nets. Both
+are listed in the following table, from the sign-off run at commit 1e51a02 (``make signoff``).
 
-The booster stack of the plan (VGS of XB, VGS of XM1 and VSD,sat of XL, plus 0.05 V, against VDD) leaves
--0.047 V at rest and -0.077 V at the peak at ss_lv_cold, and +0.015 V and -0.003 V at ss_lv_hot, so the booster
-load runs at the edge of saturation at both 1.35 V corners. At ss_lv_cold and the peak, M1 keeps 34 mV and the
-mirror devices 80 mV, both in triode. The review asks for VDSAT + 0.1 V on M1, which holds at ss_lv_hot and
-ff_hv_hot and not at ss_lv_cold. The bleed keeps 0.13 V over its VDSAT at ff_hv_hot.
+==========  ====  =====  =====  =====  =====  =====  ========  ============  =============
+Corner      VDD   IN     X      D1     VG     VR     VDD - D1  Least margin  Device, state
+==========  ====  =====  =====  =====  =====  =====  ========  ============  =============
+tt          1.50  0.475  0.723  0.937  1.043  0.939  0.563     0.138         XCI, rest
+ss_lv_cold  1.35  0.530  0.863  0.903  0.673  0.905  0.447     0.084         XPI, peak
+ss_lv_hot   1.35  0.457  0.681  0.740  0.905  0.742  0.610     0.122         M1, peak
+ff_hv_cold  1.65  0.501  0.780  1.153  1.156  1.154  0.497     0.134         XCI, rest
+ff_hv_hot   1.65  0.432  0.609  0.977  1.381  0.978  0.674     0.137         XCI, rest
+==========  ====  =====  =====  =====  =====  =====  ========  ============  =============
 
-The least margin (VDS less VDSAT) of M1, B, L, BL, PI, CI, MB, CB and C0 to C3, at rest and at the peak, is
-the binding project row headroom, at least 0 V on the extracted block at every corner. A bound device with no
-VDSAT from the tables leaves the row without a figure, so the row fails.
+The levels are at rest, in volts. The margins of the devices that bind at some corner are listed in the following
+table, in volts of VDS (VSD for PMOS) less VDSAT, from the same run.
+
+==========  ========  ========  =========  =========  =========  ========
+Corner      M1, peak  XL, peak  XPI, peak  XCI, rest  XBL, peak  MB, rest
+==========  ========  ========  =========  =========  =========  ========
+tt          0.321     0.553     0.185      0.138      0.445      0.307
+ss_lv_cold  0.266     0.334     0.084      0.169      0.367      0.413
+ss_lv_hot   0.122     0.426     0.176      0.155      0.485      0.263
+ff_hv_cold  0.535     0.674     0.167      0.134      0.389      0.367
+ff_hv_hot   0.368     0.737     0.249      0.137      0.514      0.211
+==========  ========  ========  =========  =========  =========  ========
+
+Every bound device keeps at least 84 mV over its VDSAT. At ss_lv_cold and the peak, M1 keeps 0.27 V over its
+VDSAT, where revision 2 left it a VDS of 34 mV, and XCI keeps 0.14 V at ff_hv_hot, where it was in triode
+(review R17). The booster stack (VDD less the booster's VGS, M1's VGS and the load's VSD,sat) leaves 0.28 V at
+the ss_lv_cold peak. VR's drop from VDD is 1 IREF times XRR, so it follows the bias current and the resistor
+corner: 0.45 V at ss_lv_cold, 0.56 V at tt and 0.67 V at ff_hv_hot. D1 sits within 2.1 mV of VR at rest and
+within 4.3 mV at the peak at every corner.
+
+4.2 D1's window
+---------------
+
+The shift of the mirror's gate below D1 (D1 less VG) is listed in the following table against the window of
+the plan, from the same run. The servo holds D1 at VR, so the shift is whatever the mirror's VSG leaves, and it
+changes sign between the slow cold and the fast hot corner.
+
+==========  ==================  =============  =============  ======
+Corner      Window of the plan  D1 - VG, rest  D1 - VG, peak  Inside
+==========  ==================  =============  =============  ======
+ss_lv_cold  at least +0.15      +0.230         +0.293         yes
+tt          at most +0.12       -0.105         -0.039         yes
+ss_lv_hot   at most +0.08       -0.165         -0.091         yes
+ff_hv_cold  none given          -0.003         +0.054         -
+ff_hv_hot   at most -0.135      -0.404         -0.338         yes
+==========  ==================  =============  =============  ======
+
+The figures are in volts. This repeats the plan's probe of the D1 form on the real reference and the corner
+passives, on the extracted block. The window's edges assume M1 at VDSAT + 0.1 V at the peak and XCI at VDSAT +
+0.05 V at rest. The headroom row judges the same devices at VDSAT + 0 V, and the table in section 4.1 gives their
+margins.
+
+4.3 Servo loop
+--------------
+
+The servo's loop (D1 through XDA, XDM, VG and XPI back to D1) is not broken by the loop bench, which opens only
+the regulation loop at M1's gate. ``tclsh sim/study/servo_loop.tcl`` breaks it at the gate of XDA with an LC
+break (1 GH, 1 F) on the schematic at code 15, and reads the loop gain -V(D1)/V(DTAP). Its figures at commit
+1e51a02 are listed in the following table. The last column is the greatest loop gain from the first sweep
+point past 2 MHz (2.24 MHz) to 1 GHz.
+
+==========  =====  ==============  ==================  ================
+Corner      State  Crossing (MHz)  Phase margin (deg)  Above 2 MHz (dB)
+==========  =====  ==============  ==================  ================
+tt          rest   0.595           87.13               -11.55
+tt          peak   0.657           87.30               -10.70
+ss_lv_cold  rest   0.367           87.84               -15.78
+ss_lv_cold  peak   0.375           88.07               -15.58
+ss_lv_hot   rest   0.450           87.40               -14.00
+ss_lv_hot   peak   0.509           87.43               -12.93
+ff_hv_cold  rest   0.735           86.99               -9.70
+ff_hv_cold  peak   0.704           87.53               -10.07
+ff_hv_hot   rest   0.616           87.20               -11.24
+ff_hv_hot   peak   0.665           87.46               -10.58
+==========  =====  ==============  ==================  ================
+
+The servo crosses unity under 1 MHz with close to 90 deg of phase margin at every corner. The stability row
+does not include it (pending row design:loop:servo), and tests/study.test checks the study's reading against a
+two-pole stand-in.
+
+4.4 Corner crossings
+--------------------
+
+The zin bench was run once outside CI on the extracted netlist of the sign-off run at commit 1e51a02 at the
+crossings of the corner ranges: sf and fs at 1.35 V and 1.65 V, -40 C and 85 C with typical passives, and ff with
+high passives and ss with low passives at the matching voltage and temperature (``tclsh runner/run.tcl -config
+sim/study/crossings.toml -netlist EXTRACTED -benches zin``, corners in ``sim/study/crossings.limits.toml``). The
+worst zin over the 16 codes and both anode currents is listed in the following table.
+
+=================  =======  =======  ========  ========  =========  ======
+Crossing           Process  VDD (V)  Temp (C)  Passives  zin (ohm)  Row
+=================  =======  =======  ========  ========  =========  ======
+sf_lv_cold         sf       1.35     -40       typical   50.42      missed
+sf_lv_hot          sf       1.35     85        typical   55.99      missed
+sf_hv_cold         sf       1.65     -40       typical   42.72      met
+sf_hv_hot          sf       1.65     85        typical   48.73      met
+fs_lv_cold         fs       1.35     -40       typical   53.43      missed
+fs_lv_hot          fs       1.35     85        typical   59.59      missed
+fs_hv_cold         fs       1.65     -40       typical   44.90      met
+fs_hv_hot          fs       1.65     85        typical   49.70      met
+ff_hv_cold_highrc  ff       1.65     -40       high      59.52      missed
+ff_hv_hot_highrc   ff       1.65     85        high      66.11      missed
+ss_lv_cold_lowrc   ss       1.35     -40       low       37.03      met
+ss_lv_hot_lowrc    ss       1.35     85        low       49.29      met
+=================  =======  =======  ========  ========  =========  ======
+
+Six of the twelve crossings miss the 50 ohm row, each at code 0 and at rest. High passives raise zin by 64 %
+at ff (66.1 ohm against 40.3 ohm at ff_hv_hot), and low passives lower it by 40 % at ss (37.0 ohm against 61.8 ohm
+at ss_lv_cold). This is what a bias set by RS gives: the beta multiplier's current, and with it the
+transconductances of M1 and the booster, follow the resistor corner. The crossings' misses stand in the pending row
+design:crossings:zin beside the zin row. The run took 6 min 43 s on this machine.
 
 5 Sign-off results
 ==================
 
 The worst figure of each row over the five corners, the 16 codes and, for zin and stability, both anode
-currents is listed in the following table. It comes from ``signoff run signoff/anode_preamp.toml`` at commit
-4a7c6de, on the RC-extracted layout, and ended ``SIGNOFF OPEN``.
+currents is listed in the following table. It comes from ``make signoff`` at commit 1e51a02, on the
+RC-extracted layout, and the revision-2 figures (commit 4a7c6de, and 192c20c for psrr, mc and position) are
+beside it.
 
-=============  ===============  ========  ==========  ===============================
-Row            Limit            Worst     Corner      State
-=============  ===============  ========  ==========  ===============================
-zin            <= 50 ohm        450.5     ss_lv_cold  missed at the 20 uA peak, pending
-                                120.1     ss_lv_cold  missed at rest, pending
-bw             >= 60 MHz        63.2      ss_lv_cold  met
-dnl            +-0.5 LSB        -0.006    ff_hv_cold  met
-gain_law       0.8 .. 1.2       0.942     ff_hv_hot   met
-gain_error     +-10 %           -5.83     ff_hv_hot   met
-noise          <= 100 nA        196.3     ss_lv_hot   missed, out of reach, pending
-idd            <= 300 uA        286.1     ff_hv_hot   met
-stability      >= 45 deg        44.5      ff_hv_cold  missed, pending
-startup        >= 1             1         all         met
-out_quiescent  +-1 uA           3.77      ss_lv_cold  missed, pending
-pulse_gain     +-10 %           +11.1     ss_lv_hot   missed, pending
-peaking        <= 3 dB          2.76      tt          met (stretch)
-delay_spread   <= 1 ns          0.050     ss_lv_cold  met (stretch)
-area           <= 15000 um2     37187     layout      missed (stretch)
-=============  ===============  ========  ==========  ===============================
+=============  ============  ======  ==========  ==========  =============================
+Row            Limit         Worst   Corner      Revision 2  State
+=============  ============  ======  ==========  ==========  =============================
+zin            <= 50 ohm     69.1    ss_lv_hot   450.5       missed at rest, pending
+bw             >= 60 MHz     63.0    ss_lv_hot   63.2        met
+dnl            +-0.5 LSB     -0.011  ff_hv_cold  -0.006      met
+gain_law       0.8 .. 1.2    1.013   ss_lv_cold  0.942       met
+gain_error     +-10 %        +1.76   ss_lv_cold  -5.83       met
+noise          <= 100 nA     177.7   ss_lv_hot   196.3       missed, out of reach, pending
+idd            <= 300 uA     288.0   ff_hv_hot   286.1       met
+stability      >= 45 deg     55.9    ss_lv_hot   44.5        met
+startup        >= 1          1       all         1           met
+out_quiescent  +-1 uA        4.99    ss_lv_cold  3.77        missed, pending
+pulse_gain     +-10 %        +3.70   ss_lv_cold  +11.1       met
+headroom       >= 0 V        0.084   ss_lv_cold  -           met
+peaking        <= 3 dB       0.367   ss_lv_cold  2.76        met (stretch)
+delay_spread   <= 1 ns       0.027   ff_hv_hot   0.050       met (stretch)
+area           <= 15000 um2  45091   layout      37187       missed (stretch)
+=============  ============  ======  ==========  ==========  =============================
 
-Against the first cut, noise falls from 647 to 196 nA, zin at rest from 176 to 120 ohm and the worst phase
-margin rises from 33 to 44.5 deg, while bw, idd and the gain rows stay met. The rows mc_yield, mc_stability, psrr
-and position are in section 7. zin meets its row at the ff corners and misses at tt by 1 ohm (51 ohm at rest).
-The pulse gain exceeds the DC gain by about 11 %, where the loop's peaking lifts the response to the 10 ns rise.
-``make predict`` at the same commit puts the tool's zin, gain and bandwidth at tt within 3.3 % of the sign-off
-figures at every code.
+The run ended ``SIGNOFF OPEN`` (DRC, LVS and extraction clean). zin is met at the ff corners (36.2 and 40.3 ohm)
+and missed at ss_lv_hot (69.1 ohm), ss_lv_cold (61.8 ohm) and tt (50.3 ohm), each at code 0 and at rest. At the 20
+uA peak it reads 54.8, 45.5 and 40.5 ohm there, where revision 2 gave 450 ohm at ss_lv_cold. The schematic gives
+51.1, 44.6 and 37.8 ohm at rest at the same three corners (``tclsh sim/study/reuse_split.tcl``, FL on IN), so
+extraction adds 33 to 38 %. Which of the extracted resistance and capacitance at IN, X and D1 dominates has not
+been separated by a run on this commit. The loop now keeps 55.9 deg at its worst corner, and the pulse gain is
+within 3.7 % of the DC gain. On the schematic the loop bench gives 56.2 to 58.4 deg over every corner, code and
+both anode currents (``tclsh runner/run.tcl -benches loop`` at commit 1e51a02), so RZ and CZ hold the 55 deg that
+the plan asks of the schematic, and extraction moves the margin by less than 1.2 deg. The gain error at ff_hv_hot
+is +0.54 to +0.90 %, against -5.8 % in revision 2, where D1 followed the mirror diode's VSG. The bleed keeps 0.51 V
+over its VDSAT there. The supply current is 288.0 uA at ff_hv_hot and code 15, 12 uA under the
+row. The noise row stays out of reach (``doc/noise_supply_study.rst``, attempt 4).
 
 6 Departures from the plan
 ==========================
 
 The block departs from the plan in the points listed below.
 
-- M1's body is at VSS. The plan allows an isolated p-well, which the layout generator does not draw. The stack
-  of the plan's booster therefore fails at ss_lv_cold by 0.28 V when read from the tables at gm/ID 20
-  (``tclsh sim/study/stack.tcl``). The block works there because its booster current falls to about 78 uA
-  and M1 is wide, with the booster load at the edge of saturation.
-- The reference is the first cut's beta multiplier. A VGS over R reference was tried and was flat over
-  temperature, but both follow the resistor corner, so neither is flat between ss_lv_hot and ff_hv_hot
-  (``doc/noise_supply_study.rst``, section 4).
+- D1 is held by the servo, the second of the plan's two forms, not by a shift that tracks the lvt PMOS
+  threshold. The servo sets D1 from VDD and a resistor drop, independent of the PMOS threshold, and its bias
+  current flows from VDD, so none of it reaches OUT.
+- FL is whole on IN. The split between IN and VDD was run (``doc/noise_supply_study.rst``, section 8), and the
+  zin row, which binds, takes the whole reuse. The psrr stretch row is missed.
+- Booster and M1 draw 211 uA at ff_hv_hot, above the plan's about 200 uA, and the idd row holds with them.
 - The input side of the mirror keeps its low-voltage cascode. Without it the mirror's ratio fell by 14 % at tt
-  in a schematic run, because PI then sees its own VSG while the legs are cascoded.
+  in a schematic run of revision 2, because PI then sees its own VSG while the legs are cascoded.
+- The reference is the first cut's beta multiplier. A VGS over R reference was tried and was flat over
+  temperature, but both follow the resistor corner (``doc/noise_supply_study.rst``, section 4).
 
 7 Second bench set
 ==================
 
 The psrr, mc and position benches run in sign-off on the RC-extracted block. Their figures are listed in the
-following table, from the sign-off step of ``.ci/run`` at commit 192c20c.
+following table, from ``make signoff`` at commit 1e51a02.
 
-=============  ===============  ==============================  ==========  ===============================
-Row            Limit            Worst                           Corner      State
-=============  ===============  ==============================  ==========  ===============================
-psrr           >= 40 dB         40.1 dB                         ss_lv_cold  met (stretch)
-mc_yield       >= 0.975         0 of 40 samples                 both        missed, pending (zin)
-mc_stability   >= 45 deg        45.5 deg                        ss_lv_hot   met in all 80 samples
-position       +-0.5 % pitch    +-47 %                          ff_hv_hot   missed (stretch), pending
-=============  ===============  ==============================  ==========  ===============================
+============  =============  =====================  =====================  ==========  =========================
+Row           Limit          Worst                  Corner                 Revision 2  State
+============  =============  =====================  =====================  ==========  =========================
+psrr          >= 40 dB       37.8 dB                ss_lv_cold             40.1 dB     missed (stretch), pending
+mc_yield      >= 0.975       3 and 0 of 40 samples  ss_lv_cold, ss_lv_hot  0 of 40     missed, pending
+mc_stability  >= 45 deg      54.3 deg               ss_lv_hot, sample 23   45.5 deg    met in all 80 samples
+position      +-0.5 % pitch  +-134.6 %              ff_hv_hot              +-47.4 %    missed (stretch), pending
+============  =============  =====================  =====================  ==========  =========================
 
-Every mismatch sample misses zin, as the nominal block does at both low-voltage corners, so mc_yield follows the
-zin row. Without zin, bw and dnl would pass in 36 of 40 samples at ss_lv_cold, where four samples fall below 60
-MHz (least 55.4 MHz), and in 40 of 40 at ss_lv_hot. The worst dnl of a sample is 0.41 LSB. The phase margin at
-codes 0 and 15 keeps 45.5 deg or more in every sample.
+Most mismatch samples miss zin, as the nominal block does at both low-voltage corners, so mc_yield follows the
+zin row. zin misses in 37 and 40 samples at ss_lv_cold and ss_lv_hot (a sample's worst zin is 47.4 to 91.3 ohm
+and 62.0 to 88.4 ohm). The bandwidth falls under 60 MHz in 2 and 11 samples (least 56.0 and 52.2 MHz, against
+73.6 and 63.0 MHz for the nominal block), and dnl exceeds 0.5 LSB in 8 and 2 samples (worst -0.71 and -0.55
+LSB, against 0.011 LSB for the nominal block). The phase margin at codes 0 and 15 keeps 54.3 deg or more in
+every sample.
 
 The mc bench keeps one sample's mismatch by changing the code with ``alter`` on the pin sources, and it
 revisits code 0 at the end. The repeated gain agrees to 0 ppm in every sample. Cin sits ahead of the input
 sense source, so one AC sweep gives zin at 10 MHz, the bandwidth and the gain at 1 kHz, from which dnl is
 formed. The sweep has 10 points a decade, and the phase margin at codes 0 and 15 comes from Tian's two
-injections as in the loop bench (section 8.2). The mc bench judges zin at rest only. The limits that ok is judged against are written into the deck by
-the bench generator from the locked limits file.
+injections as in the loop bench (section 8.2). The mc bench judges zin at rest only. The limits that ok is
+judged against are written into the deck by the bench generator from the locked limits file.
 
-The position bench finds the chain itself short of the stretch row. An ideal block on the 6.6 kohm, 60 fF chain
-already gives +-4.2 % of pitch with X taken from the peaks of the end currents, because the far end's peak
-arrives about 6 ns late on the 10 ns rise. The extracted block gives +-31 % at tt. The three-node event at code
-15 lifts the network nodes by G = 1.4375 times the plan's 0.52 V estimate, so the least headroom is -163 mV at
-ss_lv_cold.
+PSRR falls from 40.1 dB to 37.8 dB at ss_lv_cold with the current reuse, as review R21 foresaw
+(``doc/noise_supply_study.rst``, section 8). The position error is +-134.6 % of pitch at ff_hv_hot, 51 % at
+ss_lv_hot, 38 % at tt, 29 % at ff_hv_cold and 20 % at ss_lv_cold. An ideal block on the 6.6 kohm, 60 fF chain
+already gives +-4.2 % with X taken from the peaks of the end currents, because the far end's peak arrives about
+6 ns late on the 10 ns rise. The rest current at ff_hv_hot (-3.7 uA) and the block's output capacitance add the
+rest, which the position study of the output issue takes apart. The three-node event at code 15 leaves 117 mV,
+114 mV, 33 mV and 20 mV of headroom at tt, ss_lv_hot, ff_hv_cold and ff_hv_hot, and takes an output 157 mV out
+of its range at ss_lv_cold (pending row design:range:spread-event).
 
 Two simulator findings came from these benches. The res_xhigh_po model of the bias filter resistors (RN, RL and
 RB) turns negative beyond about 250 V across its body and admits operating points with VBNF or VBL at kilovolts
@@ -219,6 +352,8 @@ noise deck keeps the sparse solver, because ngspice runs ``.noise`` on it only.
 
 8 Operating-point check and bench cost
 ======================================
+
+The bench cost and the CI time of this section were measured on the revision-2 block.
 
 8.1 Operating-point check
 -------------------------

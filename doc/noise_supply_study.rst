@@ -15,14 +15,16 @@ nfet_01v8_lvt device that alone draws 280 uA, with every other element ideal, gi
 definition and 124.5 nA by the second at ss_lv_hot (section 3). Every other device of a working block adds to
 that, and a block that meets the supply row at ff_hv_hot runs its booster at about 0.7 times the ff_hv_hot
 current at ss_lv_hot, because the bias follows the resistor corner (section 4). The chosen design point is the
-landed revision-2 block of section 5. Its schematic gives 183 nA and 185 nA at ss_lv_hot and code 0, against
-540 nA and 711 nA for the first cut. The sign-off figure of the extracted block is in section 6. The noise row
-stays binding and unmet in ``signoff/pending`` with the three recorded attempts of section 7.
+revision-3 block of section 5, whose booster load has its gate filter capacitor on IN (current reuse). Its
+schematic gives 161.5 nA and 159.8 nA at ss_lv_hot and code 0, against 183.5 nA and 185.1 nA for revision 2
+and 540 nA and 711 nA for the first cut. The sign-off figure of the extracted block is in section 6. The noise
+row stays binding and unmet in ``signoff/pending`` with the four recorded attempts of section 7.
 
 2 Method
 ========
 
-Each figure names its command. The runs were made at commit 4a7c6de, which adds this file. The noise bench is the
+Each figure names its command. The runs of sections 3 and 4 were made at commit 4a7c6de, which adds this file, and
+those of revision 3 at commit 1e51a02. The noise bench is the
 sign-off bench ``benches/noise.spice``. ``sim/noise_breakdown.tcl`` runs it, or a candidate deck of
 ``sim/study/``, at a corner of the locked limits file, with the corner's process, temperature and resistor and
 capacitor models. It refers each device's output noise to the input by ngspice's own transfer and integrates it
@@ -104,33 +106,39 @@ corner (section 6).
 ==============
 
 The landed block is listed in ``doc/anode_preamp_design.rst``. Its schematic's noise at ss_lv_hot and code 0,
-by device, is listed in the following table (``make noise-breakdown CORNER=ss_lv_hot CODE=0``), with the first
-cut (``git show 428a758:netlist/anode_preamp.spice``, run with ``-netlist``) beside it. Devices under 15 nA are
-left out of the table, not out of the totals.
+by device, is listed in the following table (``make noise-breakdown CORNER=ss_lv_hot CODE=0`` at commit
+1e51a02), with revision 2 (the same command at commit 4a7c6de) beside it. Devices under 15 nA are left out of the
+table, not out of the totals.
 
-=======================  ============  =================  ===========
-Revision 2 device        nA            First cut device   nA
-=======================  ============  =================  ===========
-XB, booster              134.1         XNX, pair load     334.2
-XL, booster load         70.6          XNR, pair load     261.0
-XMB, sink at IN          46.1          XPR, pair          227.8
-XMN1, reference          42.1          XPA, pair          213.4
-XM1                      39.3          XMT, tail          57.8
-XRZ, lead resistor       35.8          XKB, cancel sink   45.1
-XKB, cancel sink         26.8          XMZ, lead zero     44.8
-XPB, base leg            23.2
-XBL, bleed               21.0
-XMN2, XRS, XMP1          17.2 to 18.3
-total, inoise_total      183.5         total              539.7
-total, onoise / gain     185.1         total              710.8
-=======================  ============  =================  ===========
+=======================  ============  ======================  ===========
+Revision 3 device        nA            Revision 2 device       nA
+=======================  ============  ======================  ===========
+XB, booster              113.8         XB, booster             134.1
+XL, booster load         61.0          XL, booster load        70.6
+XMB, sink at IN          51.1          XMB, sink at IN         46.1
+XM1                      36.0          XMN1, reference         42.1
+XRZ, lead resistor       33.6          XM1                     39.3
+XMN1, reference          29.1          XRZ, lead resistor      35.8
+XKB, cancel sink         27.0          XKB, cancel sink        26.8
+XPB, base leg            25.5          XPB, base leg           23.2
+XBL, bleed               24.6          XBL, bleed              21.0
+XNB, bleed bias          19.4          XMN2, XRS, XMP1         17.2 to 18.3
+XPI, mirror input        15.6
+total, inoise_total      161.5         total                   183.5
+total, onoise / gain     159.8         total                   185.1
+=======================  ============  ======================  ===========
+
+The booster's and the load's shares fall by 15 % and 14 %. The reuse accounts for most of the fall: the same
+block with FL returned to VDD gives 180.9 nA by the noise bench (section 8). MB carries 16 IREF against 13 IREF
+in revision 2 and gives 11 % more. The D1 servo's devices (XDA, XDB, XDT, XDL and XDM) give under 2 nA each.
 
 6 Extracted block
 =================
 
-The sign-off run on the extracted block at commit 4a7c6de gives the figures of ``doc/anode_preamp_design.rst``,
-section 5. The noise row is missed at every corner and code, by most at ss_lv_hot (196 nA), and least at
-ss_lv_cold (103 nA).
+The sign-off run on the extracted block at commit 1e51a02 gives the figures of ``doc/anode_preamp_design.rst``,
+section 5. The noise row is missed at every corner, by most at ss_lv_hot (177.7 nA against 161.5 nA on the
+schematic). At ss_lv_cold the second definition (onoise over the gain) reads 96.6 to 99.8 nA, under the row, and
+the first up to 134.9 nA. No breakdown by device was run on the extracted block.
 
 7 Recorded attempts at the noise row
 ====================================
@@ -147,8 +155,13 @@ Attempt  Stage                                                   Noise       Run
 2        whole block with the beta multiplier and unfiltered      281.1 nA    ``tclsh sim/noise_breakdown.tcl
          bias lines, booster 81 uA                                            -corner ss_lv_hot -code 0 -points 200
                                                                               -netlist sim/study/unfiltered.spice``
-3        landed block, filtered bias lines, booster 107 uA at     183.5 nA    ``make noise-breakdown
-         ss_lv_hot, res_high_po reference                                     CORNER=ss_lv_hot CODE=0``
+3        revision 2, filtered bias lines, booster 107 uA at       183.5 nA    ``make noise-breakdown
+         ss_lv_hot, res_high_po reference                                     CORNER=ss_lv_hot CODE=0`` at
+                                                                              4a7c6de
+4        revision 3, native M1 and current reuse (FL on IN),      161.5 nA    ``make noise-breakdown
+         booster 89 uA at ss_lv_hot (``tclsh                                  CORNER=ss_lv_hot CODE=0`` at
+         sim/study/branch_currents.tcl`` at a43e9db), 177.7 nA                1e51a02; signoff run at 1e51a02
+         after extraction
 floor    one device with all 280 uA, everything else ideal        93.7 nA,    section 3
                                                                   124.5 nA
                                                                   (second)
@@ -157,3 +170,28 @@ floor    one device with all 280 uA, everything else ideal        93.7 nA,    se
 The floor already misses the row by the second definition, and a block that works at every corner adds a load,
 an input device, a sink, a mirror and a reference to it. The row is therefore out of reach with this kit's
 devices at 1.35 V within 300 uA, and it stays binding and printed as unmet with its best figure.
+
+8 Current reuse and the FL split
+================================
+
+FL, the booster load's gate filter capacitor, was returned to VDD, split in two halves between IN and VDD, and
+put whole on IN. The noise, PSRR and zin figures of the three splits on the schematic are listed in the following
+table, each the worst over the 16 codes (and both anode currents for zin) at its corner. They come from ``tclsh
+sim/study/reuse_split.tcl`` at commit 1e51a02, which runs the sign-off benches on the three netlists.
+
+=====  =========  ==========  =====  =========  ==========  =====  =========  ==========  =====
+Split  Noise (nA)                    PSRR (dB)                     zin (ohm)
+-----  ----------------------------  ----------------------------  ----------------------------
+FL on  ss_lv_hot  ss_lv_cold  tt     ss_lv_hot  ss_lv_cold  tt     ss_lv_hot  ss_lv_cold  tt
+=====  =========  ==========  =====  =========  ==========  =====  =========  ==========  =====
+VDD    180.9      143.4       158.8  49.18      56.45       59.85  59.54      53.38       43.96
+half   174.1      139.5       155.1  45.97      46.99       50.93  55.99      49.46       41.30
+IN     163.4      133.3       148.8  40.88      40.68       43.08  51.12      44.63       37.81
+=====  =========  ==========  =====  =========  ==========  =====  =========  ==========  =====
+
+The block takes FL on IN, because zin is the row that binds at the low-voltage corners and the reuse lowers it
+by 14 to 16 % against FL on VDD, with 6 to 10 % less noise. The cost is PSRR, which falls by 8 to 17 dB on the
+schematic. The extracted block reads 37.8 dB at ss_lv_cold, under the 40 dB stretch row, which stays pending
+(design:stretch:psrr). The half split keeps 46 dB or more on the schematic at 4 to 7 % more noise and about 10 %
+more zin than FL on IN.
+

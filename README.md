@@ -1,9 +1,10 @@
 # otter-trim
 
 Gain-adjusted anode preamplifier for position-sensitive SiPM and PMT read-out on SKY130, and the gm/ID sizing
-tool (Tcl) that sizes it. The block `anode_preamp` holds its input near 0.3 V, copies the anode current, scales it
-by a 4-bit code with G = (8 + code)/16 and sources the result into a charge-division network node. It runs from
-1.5 V (1.35 V low case).
+tool (Tcl) that sizes it. The block `anode_preamp` holds its input at its booster's VGS (0.43 to 0.53 V over the
+corners on the extracted block, design notes section 4.1), copies the anode current, scales it by a 4-bit code
+with G = (8 + code)/16 and sources the result into a charge-division network node. It runs from 1.5 V (1.35 V
+low case).
 
 ## 1 Set-up and use
 
@@ -33,6 +34,15 @@ Two design probes run on the schematic at one corner (`CORNER`, default tt).
 |----------------------------------|---------------------------------------------------------------------------|
 | `make headroom CORNER=NAME`      | each device's VDS against VDSAT from the tables, at rest and at the 20 uA peak |
 | `make noise-breakdown CORNER=NAME CODE=N` | each device's integrated input-referred noise, sorted              |
+
+Four studies of revision 3 run outside CI, listed in the following table.
+
+| command                          | does                                                                      |
+|----------------------------------|---------------------------------------------------------------------------|
+| `tclsh sim/study/servo_loop.tcl` | loop gain of the D1 servo, broken at the gate of XDA, at every corner at rest and at the peak (schematic) |
+| `tclsh sim/study/branch_currents.tcl` | drain currents of the main branches and the supply current at every corner, at rest and at the peak (schematic, `-code N`, default 15) |
+| `tclsh sim/study/reuse_split.tcl` | noise, PSRR and zin with FL on VDD, split between IN and VDD, and on IN (schematic) |
+| `tclsh runner/run.tcl -config sim/study/crossings.toml -netlist PATH -benches zin` | the zin bench at the twelve corner crossings of `sim/study/crossings.limits.toml` |
 
 Characterisation and the datasheet run outside CI, listed in the following table.
 
