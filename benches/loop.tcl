@@ -5,12 +5,32 @@
 package require Tcl 8.6
 
 namespace eval loop {
-    variable root  [file dirname [file dirname [file normalize [info script]]]]
-    variable cell  anode_preamp
-    variable model {^(sky130_fd_pr__)?nfet_05v0_nvt$}
-    variable input {^in(__.*)?$}
-    variable codes 16
+    variable root   [file dirname [file dirname [file normalize [info script]]]]
+    variable cell   anode_preamp
+    variable codes  16
     variable levels {"at rest" "at the anode peak"}
+
+    # break point of each loop
+    variable rules {
+        regulation {
+            label   M1
+            model   {^(sky130_fd_pr__)?nfet_05v0_nvt$}
+            kind    nfet_05v0_nvt
+            on      {drain source}
+            pattern {^in(__.*)?$}
+            place   IN
+            channel any
+        }
+        servo {
+            label   "the servo's sensing device"
+            model   {^(sky130_fd_pr__)?nfet_01v8_lvt$}
+            kind    nfet_01v8_lvt
+            on      {gate}
+            pattern {^d1(__.*)?$}
+            place   D1
+            channel one
+        }
+    }
 }
 
 source [file join $loop::root sim spice.tcl]
@@ -63,17 +83,19 @@ proc loop::device {card} {
 # Probe insertion
 # ------------------------------------------------------------------------------
 
-# M1 is every nfet_05v0_nvt of the cell whose drain or source lies on IN, or
-# on a piece IN__* of it in an RC extraction, which writes one device per
-# finger. The fingers must share one gate net (pieces NET__* count as NET), and
-# that net must appear by its own name on a card other than the fingers. All
-# finger gates move to the new node tian_y, and the probe sits between tian_y
-# and the gate net. No such device, or fingers on different gate nets, stops
-# the run, since the break would be a guess.
-proc loop::with_probe {cards} {
+# A rule picks every device of its model in the cell with one of its named
+# terminals on the rule's net, or on a piece NET__* of it in an RC
+# extraction, which writes one device per finger: M1 by its drain or source
+# on IN, the servo's sensing device by its gate on D1. The fingers must share
+# one gate net (pieces NET__* count as NET), and that net must appear by its
+# own name on a card other than the fingers. The servo's fingers must also
+# share one channel, drain and source in either order, since any two devices
+# gated on D1 share their gate net. All finger gates move to the new node
+# tian_y, and the probe sits between tian_y and the gate net. No such device,
+# or fingers that differ, stops the run, since the break would be a guess.
+proc loop::with_probe {cards rule} {
     variable cell
-    variable model
-    variable input
+    dict with rule {}
 
     set start -1
     set finish -1
@@ -117,31 +139,41 @@ proc loop::with_probe {cards} {
         if {[llength $nets] != 4} {
             error "cannot read the device card: $card"
         }
-        lassign $nets drain gate source
-        if {[regexp -nocase $input $drain] || [regexp -nocase $input $source]} {
-            lappend found $i
+        foreach terminal $on {
+            set index [lsearch {drain gate source} $terminal]
+            if {[regexp -nocase $pattern [lindex $nets $index]]} {
+                lappend found $i
+                break
+            }
         }
     }
     if {[llength $found] == 0} {
-        error "M1 must be the nfet_05v0_nvt with drain or source on IN, found 0"
+        error "$label must be the $kind with [join $on { or }] on $place, found 0"
     }
 
-    # one gate net for all fingers
+    # one gate net, and one channel where the rule asks, for all fingers
     set names {}
     set bases {}
+    set channels {}
     foreach index $found {
         set words [regexp -all -inline {\S+} [lindex $cards $index]]
         lappend names [lindex $words 0]
-        regsub {__.*$} [lindex $words 2] {} base
-        lappend bases $base
+        set pieces [lmap word [lrange $words 1 3] {regsub {__.*$} $word {}}]
+        lappend bases [lindex $pieces 1]
+        lappend channels [lsort [string tolower [lreplace $pieces 1 1]]]
     }
     set gate [lindex $bases 0]
     foreach base $bases {
         if {![string equal -nocase $base $gate]} {
-            error "the nfet_05v0_nvt devices on IN have different gate nets ([lsort -unique $bases]): $names"
+            error "the $kind devices on $place have different gate nets ([lsort -unique $bases]): $names"
         }
     }
-    # the net must reach the booster by some card other than the fingers
+    if {$channel eq "one" && [llength [lsort -unique $channels]] > 1} {
+        set differ [join [lsort -unique $channels] ", "]
+        error "$label is not one device: the $kind devices on $place have different channels ($differ): $names"
+    }
+
+    # the net must reach the rest of the loop by some card other than the fingers
     set named 0
     for {set i [expr {$start + 1}]} {$i < $finish} {incr i} {
         if {$i in $found} {
@@ -156,7 +188,7 @@ proc loop::with_probe {cards} {
         }
     }
     if {!$named} {
-        error "the gate net $gate of M1 does not appear by its own name on a card other than M1"
+        error "the gate net $gate of $label does not appear by its own name on a card other than $label"
     }
 
     foreach index $found {
@@ -165,7 +197,7 @@ proc loop::with_probe {cards} {
         set cards [lreplace $cards $index $index [join $words]]
     }
     set probe [list \
-        "* Tian probe at the gate of M1, old gate net $gate" \
+        "* Tian probe at the gate of $label, old gate net $gate" \
         "Vtianlink $gate tian_x 0" \
         "Vtian tian_y tian_x dc 0 ac {tian_v}" \
         "Itian 0 tian_x dc 0 ac {tian_i}"]
@@ -264,16 +296,37 @@ proc loop::mc_extremes {values} {
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
+
+# Line buffering keeps ngspice's notes on stderr out of the printed figures.
+# ngspice writes its model check files into the folder it runs in.
+proc loop::simulate {deck log} {
+    set here [pwd]
+    cd [file dirname $deck]
+    set status [catch {exec stdbuf -oL ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    set text [spice::check_log [slurp $log] $log]
+    if {$status} {
+        error "ngspice exited with an error ($message), see $log"
+    }
+    return $text
+}
+
 # signoff starts this from the project root once per corner and sample, with
-# the bench's name as the argument (loop when there is none).
+# the bench's name as the argument (loop when there is none). loop servo
+# breaks the D1 servo as well, in a deck of its own, and prints its margins
+# after the regulation loop's.
 proc loop::main {arguments} {
     variable root
     variable codes
     variable levels
+    variable rules
 
     set bench [expr {[llength $arguments] ? [lindex $arguments 0] : "loop"}]
-    if {[llength $arguments] > 1 || $bench ni {loop mc}} {
-        error "usage: loop.tcl ?loop|mc?"
+    set loops regulation
+    if {$bench eq "loop" && [lrange $arguments 1 end] eq "servo"} {
+        lappend loops servo
+    } elseif {[llength $arguments] > 1 || $bench ni {loop mc}} {
+        error "usage: loop.tcl ?loop ?servo?|mc?"
     }
     set header  [setting SIGNOFF_HEADER]
     set netlist [setting SIGNOFF_NETLIST]
@@ -281,33 +334,33 @@ proc loop::main {arguments} {
     if {![file isfile $header]} {
         error "missing header $header"
     }
-    lassign [with_probe [cards [slurp $netlist]]] cells device gate
+    set cards [cards [slurp $netlist]]
 
     # The bench's title and .end give way to this deck's.
     set source [slurp [file join $root benches $bench.spice]]
     set body [lrange [split $source \n] 1 end]
     set body [lsearch -all -inline -not -regexp $body {(?i)^\s*\.end\s*$}]
-    set deck [file join $folder ${bench}_tian.spice]
-    set channel [open $deck w]
-    puts $channel "* $bench bench, Tian probe between $gate and the gate of $device"
-    puts $channel ".include \"$header\""
-    puts $channel ".option wnflag=1"
-    puts $channel [join $cells \n]
-    puts $channel [join $body \n]
-    puts $channel ".end"
-    close $channel
 
-    # Line buffering keeps ngspice's notes on stderr out of the printed
-    # figures. ngspice writes its model check files into the folder it runs in.
-    set log [file normalize [file join $folder ${bench}_tian.log]]
-    set deck [file normalize $deck]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec stdbuf -oL ngspice -b $deck > $log 2>@1} message]
-    cd $here
-    set text [spice::check_log [slurp $log] $log]
-    if {$status} {
-        error "ngspice exited with an error ($message), see $log"
+    # every deck first, so that a loop without its break point runs nothing
+    set decks {}
+    foreach loop $loops {
+        lassign [with_probe $cards [dict get $rules $loop]] cells device gate
+        if {$loop eq "servo"} {
+            set deck [file join $folder servo_tian.spice]
+            set title "* $bench bench, servo loop, Tian probe between $gate and the gate of $device"
+        } else {
+            set deck [file join $folder ${bench}_tian.spice]
+            set title "* $bench bench, Tian probe between $gate and the gate of $device"
+        }
+        set channel [open $deck w]
+        puts $channel $title
+        puts $channel ".include \"$header\""
+        puts $channel ".option wnflag=1"
+        puts $channel [join $cells \n]
+        puts $channel [join $body \n]
+        puts $channel ".end"
+        close $channel
+        lappend decks $loop [file normalize $deck]
     }
 
     if {$bench eq "loop"} {
@@ -315,27 +368,35 @@ proc loop::main {arguments} {
     } else {
         set counts [list zin_ohm $codes bw_mhz $codes dnl_lsb [expr {$codes - 1}] pm_deg 2 repeat_gain_diff_ppm 1]
     }
-    set values [printed $text $counts $log]
-    set index 0
-    foreach value [dict get $values pm_deg] {
-        if {![string is double -strict $value]} {
-            if {$bench eq "loop"} {
-                set code [expr {$index % $codes}]
-                set pass [expr {$index / $codes}]
-            } else {
-                set code [lindex {0 15} $index]
-                set pass 0
+    set margins {}
+    foreach {loop deck} $decks {
+        set log [file rootname $deck].log
+        set text [simulate $deck $log]
+        set values [printed $text $counts $log]
+        set where [expr {$loop eq "servo" ? "servo loop, " : ""}]
+        set index 0
+        foreach value [dict get $values pm_deg] {
+            if {![string is double -strict $value]} {
+                if {$bench eq "loop"} {
+                    set code [expr {$index % $codes}]
+                    set pass [expr {$index / $codes}]
+                } else {
+                    set code [lindex {0 15} $index]
+                    set pass 0
+                }
+                set level [lindex $levels $pass]
+                # the deck names a point that benches/op_check.spice found off the rails
+                if {[regexp -line "^no operating point within the rails: code $code pass $pass\$" $text]} {
+                    error "${where}code $code $level: no operating point within the rails (see $log)"
+                }
+                error "${where}code $code $level: the loop gain does not fall through 0 dB between 10 kHz and 2 GHz, or its phase there is above 0 deg (see $log)"
             }
-            set level [lindex $levels $pass]
-            # the deck names a point that benches/op_check.spice found off the rails
-            if {[regexp -line "^no operating point within the rails: code $code pass $pass\$" $text]} {
-                error "code $code $level: no operating point within the rails (see $log)"
-            }
-            error "code $code $level: the loop gain does not fall through 0 dB between 10 kHz and 2 GHz, or its phase there is above 0 deg (see $log)"
+            incr index
         }
-        incr index
+        lappend margins {*}[dict get $values pm_deg]
     }
 
+    # mc has the regulation deck only
     if {$bench eq "mc"} {
         set limits [deck_limits $source {zin_max bw_min dnl_min dnl_max}]
         puts "ok = [mc_ok $values $limits]"
@@ -348,7 +409,7 @@ proc loop::main {arguments} {
         }
         puts "repeat_gain_diff_ppm = $drift"
     }
-    foreach value [dict get $values pm_deg] {
+    foreach value $margins {
         puts "pm_deg = $value"
     }
 }

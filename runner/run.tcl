@@ -10,7 +10,7 @@ namespace eval runner {
     variable netlist netlist/anode_preamp.spice
     variable jobs    2
 
-    # benches that run as commands, as signoff runs them
+    # benches that run as commands, where the configuration gives no command
     variable commands {
         loop {benches/loop.tcl}
         mc   {benches/loop.tcl mc}
@@ -79,12 +79,21 @@ proc runner::corners {path} {
     return $corners
 }
 
-# The limits file that a sign-off configuration includes, and its [spice] table
+# The limits file that a sign-off configuration includes, its [spice] table
+# and the commands of its [[bench]] entries, each as the words after tclsh
 proc runner::settings {path} {
-    set found [dict create limits "" options "" include {} init {}]
+    variable commands
+    set found [dict create limits "" options "" include {} init {} commands $commands]
     foreach {table keys} [spice::toml $path] {
         if {$table eq "" && [dict exists $keys include]} {
             dict set found limits [dict get $keys include]
+        }
+        if {$table eq "bench" && [dict exists $keys command]} {
+            set words [regexp -all -inline {\S+} [dict get $keys command]]
+            if {[lindex $words 0] ne "tclsh" || [llength $words] < 2} {
+                error "[spice::shown $path]: the command of bench [dict get $keys name] is not tclsh SCRIPT ?ARGUMENTS?"
+            }
+            dict set found commands [dict get $keys name] [lrange $words 1 end]
         }
         if {$table eq "spice"} {
             foreach key {options include init} {
@@ -174,8 +183,9 @@ proc runner::number {value} {
 
 # Figures of one run as {NAME {VALUE ...}}. Any fatal line, a figure printed
 # more or fewer times than the bench prints it, or a value that is neither a
-# number nor the bench's word failed voids the run.
-proc runner::values {bench text source} {
+# number nor the bench's word failed voids the run. EXPECTED, where given,
+# stands in for the bench's line of figures.
+proc runner::values {bench text source {expected {}}} {
     variable figures
     variable fatal
     if {![dict exists $figures $bench]} {
@@ -185,7 +195,9 @@ proc runner::values {bench text source} {
     if {$failure ne ""} {
         error "$bench: ngspice failed: $failure (see $source)"
     }
-    set expected [dict get $figures $bench]
+    if {![llength $expected]} {
+        set expected [dict get $figures $bench]
+    }
     set found {}
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=(.*)$} $line -> name value]
@@ -216,7 +228,7 @@ proc runner::values {bench text source} {
 # environment E}.
 proc runner::prepare {bench corner name netlist settings folder args} {
     variable root
-    variable commands
+    variable figures
     set options [dict merge {-kit sky130A -seed 1 -mismatch 0 -decks benches} $args]
     set deck [file join [resolve [dict get $options -decks]] $bench.spice]
     if {![file isfile $deck]} {
@@ -237,6 +249,7 @@ proc runner::prepare {bench corner name netlist settings folder args} {
     file copy -force $netlist [file join $folder cells.spice]
     set log [file join $folder run.log]
 
+    set commands [dict get $settings commands]
     if {[dict exists $commands $bench]} {
         set words [dict get $commands $bench]
         set script [file join $root [lindex $words 0]]
@@ -253,7 +266,14 @@ proc runner::prepare {bench corner name netlist settings folder args} {
             SIGNOFF_VDD     [dict get $corner vdd] \
             SIGNOFF_TEMP    [dict get $corner temp] \
             SIGNOFF_SEED    [dict get $options -seed]]
-        return [dict create folder $folder command $command cwd $root log $log environment $environment]
+
+        # loop servo prints the servo's 32 margins after the regulation loop's
+        set expected [dict get $figures $bench]
+        if {$bench eq "loop" && "servo" in [lrange $words 1 end]} {
+            dict set expected pm_deg [expr {2 * [dict get $expected pm_deg]}]
+        }
+        return [dict create folder $folder command $command cwd $root log $log environment $environment \
+            expected $expected]
     }
 
     # The deck's title and .end give way to the run's own.
@@ -361,7 +381,8 @@ proc runner::finish {key job text failure} {
         dict set results $key [dict create status error message "$bench: $detail"]
         return
     }
-    if {[catch {values $bench $text $log} figures]} {
+    set expected [expr {[dict exists $job expected] ? [dict get $job expected] : {}}]
+    if {[catch {values $bench $text $log $expected} figures]} {
         dict set results $key [dict create status error message $figures]
         return
     }
@@ -416,7 +437,6 @@ proc runner::characterise {args} {
     variable config
     variable netlist
     variable figures
-    variable commands
     set options [dict merge [list -config $config -netlist $netlist -benches {} -corners {} \
         -samples "" -kit sky130A -decks benches -folder build/characterise/runs] $args]
 
@@ -454,6 +474,7 @@ proc runner::characterise {args} {
             dict set missing $bench "[file join [dict get $options -decks] $bench.spice] does not exist"
             continue
         }
+        set commands [dict get $settings commands]
         if {[dict exists $commands $bench]
                 && ![file isfile [resolve [lindex [dict get $commands $bench] 0]]]} {
             dict set missing $bench "[lindex [dict get $commands $bench] 0] does not exist"

@@ -127,8 +127,12 @@ proc run_bench::header {kit params {seed {}}} {
 # ------------------------------------------------------------------------------
 # Log reading
 # ------------------------------------------------------------------------------
-proc run_bench::values {bench text source} {
+# COUNTS, where given, stands in for the bench's line of figures.
+proc run_bench::values {bench text source {counts {}}} {
     variable figures
+    if {![llength $counts]} {
+        set counts [dict get $figures $bench]
+    }
     set failure [spice::fatal_line $text]
     if {$failure ne ""} {
         error "$bench: ngspice failed: $failure (see $source)"
@@ -140,7 +144,7 @@ proc run_bench::values {bench text source} {
         }
     }
     set result {}
-    dict for {name lines} [dict get $figures $bench] {
+    dict for {name lines} $counts {
         set got [expr {[dict exists $found $name] ? [llength [dict get $found $name]] : 0}]
         if {$got != $lines} {
             error "$bench: $name printed $got times, not $lines (see $source)"
@@ -154,14 +158,19 @@ proc run_bench::values {bench text source} {
 # Runs
 # ------------------------------------------------------------------------------
 
-# run BENCH DUT ?-kit tt|ss_mm|none? ?-params {name value ...}? ?-seed N? ?-deck PATH?
+# run BENCH DUT ?-kit tt|ss_mm|none? ?-params {name value ...}? ?-seed N? ?-deck PATH? ?-servo 0|1?
 # Returns {figure {value ...}}; a failed measure stays in as the word failed.
+# -servo 1 runs the loop bench as loop servo, which breaks the D1 servo too.
 proc run_bench::run {bench dut args} {
     variable root
     variable figures
-    set options [dict merge [list -kit tt -params {} -seed {} -deck [file join $root benches $bench.spice]] $args]
+    set options [dict merge [list -kit tt -params {} -seed {} -deck [file join $root benches $bench.spice] \
+        -servo 0] $args]
     if {![dict exists $figures $bench]} {
         error "unknown bench $bench"
+    }
+    if {[dict get $options -servo] && $bench ne "loop"} {
+        error "only the loop bench breaks the servo"
     }
     if {![file isfile $dut]} {
         error "missing DUT netlist $dut"
@@ -176,7 +185,7 @@ proc run_bench::run {bench dut args} {
     set folder [folder $bench]
     set header [header [dict get $options -kit] [dict get $options -params] [dict get $options -seed]]
     if {$bench in {loop mc}} {
-        return [run_loop $bench $folder $header $dut]
+        return [run_loop $bench $folder $header $dut [dict get $options -servo]]
     }
 
     # The deck's title and .end give way to the stand-alone ones.
@@ -197,9 +206,11 @@ proc run_bench::run {bench dut args} {
 }
 
 # The loop and mc benches are commands, so they run as signoff runs them,
-# with the header and the cell netlist named in the environment.
-proc run_bench::run_loop {bench folder header dut} {
+# with the header and the cell netlist named in the environment. loop servo
+# prints the servo's 32 margins after the regulation loop's.
+proc run_bench::run_loop {bench folder header dut servo} {
     variable root
+    variable figures
     spit [file join $folder header.spice] $header
     file copy -force $dut [file join $folder cells.spice]
     set ::env(SIGNOFF_HEADER)  [file join $folder header.spice]
@@ -208,20 +219,26 @@ proc run_bench::run_loop {bench folder header dut} {
     set ::env(SIGNOFF_VDD)     1.5
     set ::env(SIGNOFF_TEMP)    27
     set ::env(SPICE_USERINIT_DIR) $folder
+    set arguments $bench
+    set counts [dict get $figures $bench]
+    if {$servo} {
+        lappend arguments servo
+        dict set counts pm_deg [expr {2 * [dict get $counts pm_deg]}]
+    }
     set log [file join $folder command.log]
     set status [catch {
-        exec [info nameofexecutable] [file join $root benches loop.tcl] $bench > $log 2>@1
+        exec [info nameofexecutable] [file join $root benches loop.tcl] {*}$arguments > $log 2>@1
     } message]
     set output [slurp $log]
     if {$status} {
         error "$bench: benches/loop.tcl failed: [string trim $output]"
     }
-    return [values $bench $output $log]
+    return [values $bench $output $log $counts]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] < 2} {
-        puts stderr "usage: tclsh tests/run_bench.tcl BENCH DUT ?-kit tt|none? ?-params {name value ...}? ?-deck PATH?"
+        puts stderr "usage: tclsh tests/run_bench.tcl BENCH DUT ?-kit tt|none? ?-params {name value ...}? ?-deck PATH? ?-servo 0|1?"
         exit 2
     }
     if {[catch {run_bench::run {*}$::argv} result]} {

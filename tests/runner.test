@@ -261,6 +261,15 @@ test run-4.7 {mismatch samples run at the corners of their rows} -body {
     list [lindex $planned 0] [llength [lindex $planned 1]] [lindex $fewer 1] $plain
 } -result {{ss_lv_cold ss_lv_hot} 40 {1 2 3} {{tt ss_lv_cold ss_lv_hot ff_hv_cold ff_hv_hot} 0}}
 
+test run-4.8 {the loop bench runs the configuration's loop servo and expects 64 margins, the default without one} -body {
+    set settings [runner::settings [runner::resolve signoff/anode_preamp.toml]]
+    set corners [runner::corners [runner::resolve [dict get $settings limits]]]
+    set job [runner::prepare loop [dict get $corners tt] tt [runner::resolve netlist/anode_preamp.spice] \
+        $settings [file join $work run-4.8] -kit none]
+    list [lrange [dict get $job command] 1 end] [dict get $job expected] \
+        [dict get [test_settings] commands loop]
+} -result [list [list [file join $root benches loop.tcl] loop servo] {pm_deg 64} benches/loop.tcl]
+
 # ==============================================================================
 # Figures file
 # ==============================================================================
