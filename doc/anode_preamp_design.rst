@@ -181,11 +181,30 @@ margins.
 4.3 Servo loop
 --------------
 
-The servo's loop (D1 through XDA, XDM, VG and XPI back to D1) is not broken by the loop bench, which opens only
-the regulation loop at M1's gate. ``tclsh sim/study/servo_loop.tcl`` breaks it at the gate of XDA with an LC
-break (1 GH, 1 F) on the schematic at code 15, and reads the loop gain -V(D1)/V(DTAP). Its figures at commit
-1e51a02 are listed in the following table. The last column is the greatest loop gain from the first sweep
-point past 2 MHz (2.24 MHz) to 1 GHz.
+The servo's loop (D1 through XDA, XDM, VG and XPI back to D1) counts in the stability row. The sign-off command of
+the loop bench is ``tclsh benches/loop.tcl loop servo``: besides the regulation loop at M1's gate, it writes a
+second deck with Tian's probe at the gate of XDA, the nfet_01v8_lvt whose gate lies on D1, and prints its 32
+margins (16 codes, at rest and at the peak) after the regulation loop's. Both sets are listed in the following
+table as the least and greatest margin per corner, from ``make signoff`` at commit cd13ddb on the extracted
+block.
+
+==========  ================  ============
+Corner      Regulation (deg)  Servo (deg)
+==========  ================  ============
+tt          56.6 to 57.8      82.5 to 82.8
+ss_lv_cold  56.8 to 57.3      83.7 to 84.4
+ss_lv_hot   55.9 to 56.4      82.5 to 82.6
+ff_hv_cold  57.7 to 59.5      82.8 to 83.7
+ff_hv_hot   56.7 to 58.0      83.5 to 83.9
+==========  ================  ============
+
+The regulation loop stays the binding one. The tests servo-1.1 to servo-2.4 (tests/benches.test) check the servo's
+break on a two-pole stand-in against its own margin, 180 - atan(fc/p1) - atan(fc/p2), within 0.05 deg.
+
+``tclsh sim/study/servo_loop.tcl`` breaks the same loop on the schematic with an LC break (1 GH, 1 F) at the gate
+of XDA, at code 15, and reads the loop gain -V(D1)/V(DTAP). Its figures at commit 1e51a02 are listed in the
+following table. The last column is the greatest loop gain from the first sweep point past 2 MHz (2.24 MHz) to 1
+GHz.
 
 ==========  =====  ==============  ==================  ================
 Corner      State  Crossing (MHz)  Phase margin (deg)  Above 2 MHz (dB)
@@ -202,9 +221,8 @@ ff_hv_hot   rest   0.616           87.20               -11.24
 ff_hv_hot   peak   0.665           87.46               -10.58
 ==========  =====  ==============  ==================  ================
 
-The servo crosses unity under 1 MHz with close to 90 deg of phase margin at every corner. The stability row
-does not include it (pending row design:loop:servo), and tests/study.test checks the study's reading against a
-two-pole stand-in.
+The servo crosses unity under 1 MHz with close to 90 deg of phase margin on the schematic, and extraction takes
+4 to 5 deg of it. tests/study.test checks the study's reading against a two-pole stand-in.
 
 4.4 Corner crossings
 --------------------
@@ -274,10 +292,12 @@ extraction adds 33 to 38 %. Which of the extracted resistance and capacitance at
 been separated by a run on this commit. The loop now keeps 55.9 deg at its worst corner, and the pulse gain is
 within 3.7 % of the DC gain. On the schematic the loop bench gives 56.2 to 58.4 deg over every corner, code and
 both anode currents (``tclsh runner/run.tcl -benches loop`` at commit 1e51a02), so RZ and CZ hold the 55 deg that
-the plan asks of the schematic, and extraction moves the margin by less than 1.2 deg. The gain error at ff_hv_hot
-is +0.54 to +0.90 %, against -5.8 % in revision 2, where D1 followed the mirror diode's VSG. The bleed keeps 0.51 V
-over its VDSAT there. The supply current is 288.0 uA at ff_hv_hot and code 15, 12 uA under the
-row. The noise row stays out of reach (``doc/noise_supply_study.rst``, attempt 4).
+the plan asks of the schematic, and extraction moves the margin by less than 1.2 deg. Since commit cd13ddb the
+stability row also holds the servo loop's margins, 82.5 deg or more (section 4.3). ``make signoff`` at cd13ddb gave
+every other row's worst figure as in the table, to the printed digits. The gain error at ff_hv_hot is +0.54 to
++0.90 %, against -5.8 % in revision 2, where D1 followed the mirror diode's VSG. The bleed keeps 0.51 V over its
+VDSAT there. The supply current is 288.0 uA at ff_hv_hot and code 15, 12 uA under the row. The noise row stays out
+of reach (``doc/noise_supply_study.rst``, attempt 4).
 
 6 Departures from the plan
 ==========================
