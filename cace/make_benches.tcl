@@ -16,6 +16,11 @@ namespace eval make_benches {
     variable check     [file join cace op_check.spice]
     variable crossing  [file join cace crossing.spice]
     variable tian      [file join cace tian.spice]
+    variable prime     [file join cace op_prime.spice]
+    # The benches whose operating points start from the run's own first
+    # point (cace/op_prime.spice); startup starts from uic, and position
+    # holds eight blocks with guesses of its own.
+    variable primed    {zin ac gain noise idd loop pulse psrr mc}
     variable include   {^\s*\.include\s+CACE\{root\}/(\S+)\s*$}
 
     # CACE's reserved names, and the conditions that signoff sets in its own
@@ -478,6 +483,12 @@ proc make_benches::build {name folder defaults shared} {
     if {![dict get $counts benches/op_check.spice]} {
         error "the $name template does not include benches/op_check.spice"
     }
+    variable primed
+    variable prime
+    set want [expr {$name in $primed}]
+    if {[dict get $counts $prime] != $want} {
+        error "the $name template includes $prime [dict get $counts $prime] times, not $want"
+    }
     set text [strip_cace $text]
     check_targets $name $text
     set used {}
@@ -496,7 +507,7 @@ proc make_benches::conditions {} {
 
 # The shared control files by their path from the project's root: the
 # operating-point check with the cell's nets, as benches/op_check.spice, the
-# crossing, and Tian's loop probe
+# crossing, Tian's loop probe and the run's first operating point as its guesses
 proc make_benches::shared {} {
     variable root
     variable cell
@@ -504,11 +515,13 @@ proc make_benches::shared {} {
     variable check
     variable crossing
     variable tian
+    variable prime
     set nets [cell_nets [file join $root $schematic] $cell]
     dict create \
         benches/op_check.spice [op_check [file join $root $check] $nets] \
         $crossing [read_text [file join $root $crossing] "shared control file"] \
-        $tian [read_text [file join $root $tian] "shared control file"]
+        $tian [read_text [file join $root $tian] "shared control file"] \
+        $prime [read_text [file join $root $prime] "shared control file"]
 }
 
 proc make_benches::main {names} {

@@ -91,6 +91,7 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 .param dnl_max = CACE\{limit_dnl_max\}
 .control
 set num_threads=1
+.include CACE\{root\}/cace/op_prime.spice
 
 * One sample, so the code moves by alter on the pin sources and the drawn
 * mismatch stays. Cin sits ahead of Vin, so i(vin) is the block's own

@@ -87,6 +87,7 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 .param code = 0
 .control
 set num_threads=1
+.include CACE\{root\}/cace/op_prime.spice
 
 * The code moves by alter on the pin sources, which keeps the parsed
 * circuit: a reset would read the extracted netlist again for every code.

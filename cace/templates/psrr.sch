@@ -83,6 +83,7 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 .param code = 0
 .control
 set num_threads=1
+.include CACE\{root\}/cace/op_prime.spice
 
 * psrr = 20 log10(abs(G) / (abs(I(OUT)/V(VDD)) * 1 kohm)) at 1 MHz, from one
 * run with the anode source and one with the supply, at every code
