@@ -17,6 +17,7 @@ namespace eval make_benches {
     variable crossing  [file join cace crossing.spice]
     variable tian      [file join cace tian.spice]
     variable prime     [file join cace op_prime.spice]
+    variable guesses   [file join cace op_guesses.spice]
     # The benches whose operating points start from the run's own first
     # point (cace/op_prime.spice); startup starts from uic, and position
     # holds eight blocks with guesses of its own.
@@ -485,9 +486,12 @@ proc make_benches::build {name folder defaults shared} {
     }
     variable primed
     variable prime
+    variable guesses
     set want [expr {$name in $primed}]
-    if {[dict get $counts $prime] != $want} {
-        error "the $name template includes $prime [dict get $counts $prime] times, not $want"
+    foreach path [list $prime $guesses] {
+        if {[dict get $counts $path] != $want} {
+            error "the $name template includes $path [dict get $counts $path] times, not $want"
+        }
     }
     set text [strip_cace $text]
     check_targets $name $text
@@ -505,9 +509,41 @@ proc make_benches::conditions {} {
     return [dict merge [limits [file join $root $limits]] $defaults]
 }
 
+# The nets whose guesses cace/op_prime.spice sets, from its list. Each must
+# have its parameter ns_<net> in the guesses file, and the file must have no
+# other, so that no alterparam misses and no guess stays fixed unseen.
+proc make_benches::guess_nets {prime guesses} {
+    set lists [regexp -all -inline -line {^set op_guess_cell = \( ([^)]*) \)$} \
+        [read_text $prime "shared control file"]]
+    if {[llength $lists] != 2 || ![llength [lindex $lists 1]]} {
+        error "$prime sets no single list op_guess_cell"
+    }
+    set nets [lindex $lists 1]
+    set params {}
+    foreach line [split [read_text $guesses "guesses file"] \n] {
+        if {[regexp -nocase {^\s*\.param\s} $line]} {
+            foreach {- name} [regexp -all -inline {\m(ns_\w+)\s*=} $line] {
+                lappend params [string range $name 3 end]
+            }
+        }
+    }
+    foreach net $nets {
+        if {$net ni $params} {
+            error "$guesses has no parameter ns_$net for the guess that $prime sets"
+        }
+    }
+    foreach param $params {
+        if {$param ni $nets} {
+            error "$guesses has the parameter ns_$param, which $prime does not set"
+        }
+    }
+    return $nets
+}
+
 # The shared control files by their path from the project's root: the
 # operating-point check with the cell's nets, as benches/op_check.spice, the
-# crossing, Tian's loop probe and the run's first operating point as its guesses
+# crossing, Tian's loop probe, and the guesses with the run's first operating
+# point that replaces them
 proc make_benches::shared {} {
     variable root
     variable cell
@@ -516,12 +552,15 @@ proc make_benches::shared {} {
     variable crossing
     variable tian
     variable prime
+    variable guesses
     set nets [cell_nets [file join $root $schematic] $cell]
+    guess_nets [file join $root $prime] [file join $root $guesses]
     dict create \
         benches/op_check.spice [op_check [file join $root $check] $nets] \
         $crossing [read_text [file join $root $crossing] "shared control file"] \
         $tian [read_text [file join $root $tian] "shared control file"] \
-        $prime [read_text [file join $root $prime] "shared control file"]
+        $prime [read_text [file join $root $prime] "shared control file"] \
+        $guesses [read_text [file join $root $guesses] "shared guesses file"]
 }
 
 proc make_benches::main {names} {

@@ -1,26 +1,23 @@
 * ==============================================================================
 * op_prime.spice   the run's own operating point as the guesses of later ones
 * ==============================================================================
-* Plain Newton fails on the extracted block from fixed guesses at most
-* corners, and gmin stepping then takes 300 to 600 iterations for each
-* operating point, against about 25 from guesses near the point. This file
-* runs first in a deck, before the bench alters anything: it solves the
-* deck's own state (code 0, as the deck gives it) once and, where every
-* guessed net lies within 0.3 V beyond ground and vdd, sets each ns_<net>
-* parameter of sim/nodeset.spice to that net's voltage and resets the
-* circuit, so that every later operating point of the run starts from them.
-* Where a guessed net lies off the rails, the guesses stay as the file gives
-* them and the run goes on. A guess fixes no voltage: every point is still
-* solved and checked by benches/op_check.spice.
+* From the fixed guesses, plain Newton fails on the extracted revision-3
+* block at every corner, and gmin stepping then takes 300 to 600 iterations
+* for each operating point, against about 25 to 35 from guesses near the
+* point. This file runs first in a deck, before the bench alters anything:
+* it solves the deck's own state (code 0 at rest, as the deck gives it) once
+* and, where every guessed net lies within 0.3 V beyond ground and vdd, sets
+* each ns_<net> parameter of cace/op_guesses.spice to that net's voltage and
+* resets the circuit, so that every later operating point of the run starts
+* from them. A reset keeps the mismatch of the run's sample. Where a guessed
+* net lies off the rails, the guesses stay as the file gives them and the
+* run goes on. A guess fixes no voltage: every point is still solved and
+* checked by benches/op_check.spice.
 set op_guess_cell = ( nrs x xz d1 vbnf vbl vbb vg dl dt vr pi pb vk kb vc )
 op
 set op_guess_plot = $curplot
 let op_guess_high = v(vdd) + 0.3
 let op_guess_off = 0
-let op_volts = v(in)
-if (op_volts > op_guess_high) | (op_volts < -0.3)
-  let op_guess_off = op_guess_off + 1
-end
 foreach op_net $op_guess_cell
   let op_volts = 1e9
   let op_volts = v(x1.{$op_net})
@@ -29,8 +26,6 @@ foreach op_net $op_guess_cell
   end
 end
 if op_guess_off = 0
-  let op_volts = v(in)
-  alterparam ns_in = $&op_volts
   foreach op_net $op_guess_cell
     let op_volts = v(x1.{$op_net})
     alterparam ns_{$op_net} = $&op_volts

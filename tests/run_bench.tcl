@@ -100,8 +100,8 @@ proc run_bench::folder {bench} {
     return $path
 }
 
-# Models, finger binning, temperature, supply, the operating-point guesses
-# and the caller's parameters, as signoff's header.
+# Models, finger binning, temperature, supply and the caller's parameters, as
+# signoff's header.
 proc run_bench::header {kit params {seed {}}} {
     set lines {}
     if {$kit ne "none"} {
@@ -114,9 +114,7 @@ proc run_bench::header {kit params {seed {}}} {
         }
         lappend lines ".lib $library $kit"
     }
-    variable root
-    lappend lines ".option wnflag=1" ".temp 27" ".param vdd=1.5" \
-        ".include [file join $root sim nodeset.spice]"
+    lappend lines ".option wnflag=1" ".temp 27" ".param vdd=1.5"
     if {$seed ne ""} {
         lappend lines ".option seed=$seed"
     }

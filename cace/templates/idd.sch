@@ -79,6 +79,7 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 * Bin each device on its finger width W/nf, as in the extracted netlist.
 .option wnflag=1
 .param code = 0
+.include CACE\{root\}/cace/op_guesses.spice
 .control
 set num_threads=1
 .include CACE\{root\}/cace/op_prime.spice

@@ -84,6 +84,7 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 .param at_peak = 0
 .param tian_v = 1
 .param tian_i = 0
+.include CACE\{root\}/cace/op_guesses.spice
 .control
 set num_threads=1
 .include CACE\{root\}/cace/op_prime.spice

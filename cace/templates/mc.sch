@@ -89,6 +89,7 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 .param bw_min  = CACE\{limit_bw_min\}
 .param dnl_min = CACE\{limit_dnl_min\}
 .param dnl_max = CACE\{limit_dnl_max\}
+.include CACE\{root\}/cace/op_guesses.spice
 .control
 set num_threads=1
 .include CACE\{root\}/cace/op_prime.spice

@@ -85,6 +85,7 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 * ngspice runs .noise on its sparse solver only, so this deck leaves KLU.
 .option wnflag=1 sparse
 .param code = 0
+.include CACE\{root\}/cace/op_guesses.spice
 .control
 set num_threads=1
 .include CACE\{root\}/cace/op_prime.spice

@@ -81,6 +81,7 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 * own, which the operating-point check reads.
 .option wnflag=1 keepopinfo
 .param code = 0
+.include CACE\{root\}/cace/op_guesses.spice
 .control
 set num_threads=1
 .include CACE\{root\}/cace/op_prime.spice

@@ -84,6 +84,7 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 * Gaussian's 10 to 90 % rise is sigma (sqrt(2 ln 10) - sqrt(2 ln 10/9)).
 .param pulse_at = 50n
 .param pulse_sigma = \{CACE\{pulse_rise\}/(sqrt(2*ln(10)) - sqrt(2*ln(10/9)))\}
+.include CACE\{root\}/cace/op_guesses.spice
 .control
 set num_threads=1
 .include CACE\{root\}/cace/op_prime.spice

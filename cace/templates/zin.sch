@@ -77,6 +77,7 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 .option wnflag=1 keepopinfo
 .param code = 0
 .param at_peak = 0
+.include CACE\{root\}/cace/op_guesses.spice
 .control
 set num_threads=1
 .include CACE\{root\}/cace/op_prime.spice
