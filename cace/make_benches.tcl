@@ -509,16 +509,17 @@ proc make_benches::conditions {} {
     return [dict merge [limits [file join $root $limits]] $defaults]
 }
 
-# The nets whose guesses cace/op_prime.spice sets, from its list. Each must
-# have its parameter ns_<net> in the guesses file, and the file must have no
-# other, so that no alterparam misses and no guess stays fixed unseen.
+# The nets whose guesses cace/op_prime.spice sets: IN and the cell's nets of
+# its list. Each must have its parameter ns_<net> in the guesses file, and the
+# file must have no other, so that no alterparam misses and no guess stays
+# fixed unseen.
 proc make_benches::guess_nets {prime guesses} {
     set lists [regexp -all -inline -line {^set op_guess_cell = \( ([^)]*) \)$} \
         [read_text $prime "shared control file"]]
     if {[llength $lists] != 2 || ![llength [lindex $lists 1]]} {
         error "$prime sets no single list op_guess_cell"
     }
-    set nets [lindex $lists 1]
+    set nets [linsert [lindex $lists 1] 0 in]
     set params {}
     foreach line [split [read_text $guesses "guesses file"] \n] {
         if {[regexp -nocase {^\s*\.param\s} $line]} {

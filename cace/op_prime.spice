@@ -6,10 +6,10 @@
 * for each operating point, against about 25 to 35 from guesses near the
 * point. This file runs first in a deck, before the bench alters anything:
 * it solves the deck's own state (code 0 at rest, as the deck gives it) once
-* and, where every guessed net lies within 0.3 V beyond ground and vdd, sets
-* each ns_<net> parameter of cace/op_guesses.spice to that net's voltage and
-* resets the circuit, so that every later operating point of the run starts
-* from them. A reset keeps the mismatch of the run's sample. Where a guessed
+* and, where IN and every guessed net of x1 lie within 0.3 V beyond ground
+* and vdd, sets each ns_<net> parameter of cace/op_guesses.spice to that
+* net's voltage and resets the circuit, so that every later operating point
+* of the run starts from them. A reset keeps the mismatch of the run's sample. Where a guessed
 * net lies off the rails, the guesses stay as the file gives them and the
 * run goes on. A guess fixes no voltage: every point is still solved and
 * checked by benches/op_check.spice.
@@ -18,6 +18,10 @@ op
 set op_guess_plot = $curplot
 let op_guess_high = v(vdd) + 0.3
 let op_guess_off = 0
+let op_volts = v(in)
+if (op_volts > op_guess_high) | (op_volts < -0.3)
+  let op_guess_off = op_guess_off + 1
+end
 foreach op_net $op_guess_cell
   let op_volts = 1e9
   let op_volts = v(x1.{$op_net})
@@ -26,6 +30,8 @@ foreach op_net $op_guess_cell
   end
 end
 if op_guess_off = 0
+  let op_volts = v(in)
+  alterparam ns_in = $&op_volts
   foreach op_net $op_guess_cell
     let op_volts = v(x1.{$op_net})
     alterparam ns_{$op_net} = $&op_volts

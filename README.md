@@ -81,7 +81,7 @@ The folders are listed in the following table.
 | `sizing/`   | gm/ID sizing tool, its specs and the committed tables (generated)       |
 | `xschem/`   | block schematic and symbol                                             |
 | `netlist/`  | LVS netlist written by `make netlist` (generated, committed)            |
-| `cace/`     | testbench templates with CACE placeholders, the bench generator, and the control lines that it writes into every deck: the operating-point check against the rails (`op_check.spice`), the crossing on a cubic (`crossing.spice`) and Tian's loop probe (`tian.spice`) |
+| `cace/`     | testbench templates with CACE placeholders, the bench generator, and the control lines that it writes into every deck: the operating-point check against the rails (`op_check.spice`), the crossing on a cubic (`crossing.spice`), Tian's loop probe (`tian.spice`), and the operating-point guesses (`op_guesses.spice`) that the run's first point replaces (`op_prime.spice`) |
 | `benches/`  | ngspice decks written by `make benches` (generated, committed), among them `op_check.spice` with the cell's nets, and `loop.tcl`, which places the Tian probe for the loop and mc benches |
 | `runner/`   | the plain-ngspice runner that stands in for CACE, and the characterisation report |
 | `views/`    | datasheet generator and its plot decks                                  |
