@@ -16,8 +16,9 @@
 .param ns_vbnf=0.733 ns_vbl=0.823 ns_vbb=0.948
 .param ns_vg=1.043 ns_dl=1.106 ns_dt=0.499 ns_vr=0.935
 .param ns_pi=1.141 ns_pb=1.128 ns_vk=0.856 ns_kb=0.341 ns_vc=0.212
+.param ns_vbp=0.666 ns_vbn=0.733 ns_su=0.006
 .nodeset v(in)={ns_in} v(x1.nrs)={ns_nrs} v(x1.x)={ns_x} v(x1.xz)={ns_xz} v(x1.d1)={ns_d1}
 .nodeset v(x1.vbnf)={ns_vbnf} v(x1.vbl)={ns_vbl} v(x1.vbb)={ns_vbb}
 .nodeset v(x1.vg)={ns_vg} v(x1.dl)={ns_dl} v(x1.dt)={ns_dt} v(x1.vr)={ns_vr}
 .nodeset v(x1.pi)={ns_pi} v(x1.pb)={ns_pb} v(x1.vk)={ns_vk} v(x1.kb)={ns_kb}
-.nodeset v(x1.vc)={ns_vc}
+.nodeset v(x1.vc)={ns_vc} v(x1.vbp)={ns_vbp} v(x1.vbn)={ns_vbn} v(x1.su)={ns_su}

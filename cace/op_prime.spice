@@ -13,7 +13,7 @@
 * net lies off the rails, the guesses stay as the file gives them and the
 * run goes on. A guess fixes no voltage: every point is still solved and
 * checked by benches/op_check.spice.
-set op_guess_cell = ( nrs x xz d1 vbnf vbl vbb vg dl dt vr pi pb vk kb vc )
+set op_guess_cell = ( nrs x xz d1 vbnf vbl vbb vg dl dt vr pi pb vk kb vc vbp vbn su )
 op
 set op_guess_plot = $curplot
 let op_guess_high = v(vdd) + 0.3

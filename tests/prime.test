@@ -36,7 +36,7 @@ proc prime_run {xv {drop {}} {unguessed {}}} {
     variable ::root
     set folder [run_bench::folder prime]
     set cell {}
-    foreach net {nrs x xz d1 vbnf vbl vbb vg dl dt vr pi pb vk kb vc} {
+    foreach net {nrs x xz d1 vbnf vbl vbb vg dl dt vr pi pb vk kb vc vbp vbn su} {
         if {$net in $drop} continue
         set volts [expr {$net eq "x" ? $xv : 0.5}]
         lappend cell [format "V%-5s %-5s vss  %s" $net $net $volts]
@@ -134,9 +134,9 @@ test prime-1.7 {a guess on a net that the cell lacks fails the run} -body {
 # The guesses' parameters against the prime's list
 # ==============================================================================
 
-test guess-1.1 {the landed files agree on the sixteen guessed nets} -body {
+test guess-1.1 {the landed files agree on the twenty guessed nets} -body {
     make_benches::guess_nets $prime $guesses
-} -result {in nrs x xz d1 vbnf vbl vbb vg dl dt vr pi pb vk kb vc}
+} -result {in nrs x xz d1 vbnf vbl vbb vg dl dt vr pi pb vk kb vc vbp vbn su}
 
 test guess-1.2 {a guess without its parameter fails} -body {
     set path [file join $derived guesses_no_vk.spice]
