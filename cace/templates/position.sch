@@ -485,6 +485,10 @@ while pass < 3
     alterparam code = 15
     alterparam spread = 1
     reset
+* reset drops the saved vectors; reading a plot of every net of the eight
+* blocks took 43 s more at tt in a run on this machine, so both lists are named again
+    unset op_saved
+    save i(vend_a) i(vend_b) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8)
     let count = 1
     let stop = first + 400e-9
   end
