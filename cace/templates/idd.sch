@@ -77,7 +77,11 @@ N 1020 30 1020 50 {lab=GND}
 C {devices/gnd.sym} 1020 50 0 0 {name=l9 lab=GND}
 C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value="
 * Bin each device on its finger width W/nf, as in the extracted netlist.
-.option wnflag=1
+* On the extracted revision-3 block, KLU fails the plain Newton run at most
+* code changes and falls to gmin stepping; the sparse solver converges from
+* the run's own guesses, and this deck, whose analyses are operating points
+* or one frequency, runs about twice as fast on it.
+.option wnflag=1 sparse
 .param code = 0
 .include CACE\{root\}/cace/op_guesses.spice
 .control

@@ -79,7 +79,11 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 * Bin each device on its finger width W/nf, as in the extracted netlist.
 * keepopinfo writes the operating point of each ac sweep into a plot of its
 * own, which the operating-point check reads.
-.option wnflag=1 keepopinfo
+* On the extracted revision-3 block, KLU fails the plain Newton run at most
+* code changes and falls to gmin stepping; the sparse solver converges from
+* the run's own guesses, and this deck, whose analyses are operating points
+* or one frequency, runs about twice as fast on it.
+.option wnflag=1 keepopinfo sparse
 .param code = 0
 .include CACE\{root\}/cace/op_guesses.spice
 .control
