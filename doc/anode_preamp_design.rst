@@ -367,13 +367,14 @@ run, by spice3 gmin stepping in 30 steps and by source stepping. A code with a p
 prints failed. Since commit 0b4327f every bench runs this check (section 8), and res_high_po filters would
 remove the cause at 10 nA more noise (pending row design:op:res-xhigh-solutions).
 
-Sign-off runs on the KLU solver, which made the benches three to five times faster with the same figures. The
-noise deck keeps the sparse solver, because ngspice runs ``.noise`` on it only.
+Sign-off runs on the KLU solver, which made the revision-2 benches three to five times faster with the same
+figures. The noise deck keeps the sparse solver, because ngspice runs ``.noise`` on it only. Since commit 2cb2f6c
+the zin, idd and psrr decks run on the sparse solver as well (section 8.5).
 
 8 Operating-point check and bench cost
 ======================================
 
-The bench cost and the CI time of this section were measured on the revision-2 block.
+Sections 8.1 to 8.4 were measured on the revision-2 block, and section 8.5 gives the cost of revision 3.
 
 8.1 Operating-point check
 -------------------------
@@ -500,3 +501,118 @@ same header and extracted netlist, those of the sign-off step at 9063e4f (``tcls
 (-0.164 LSB), a least bandwidth 0.14 % higher (66.829 against 66.738 MHz, where the previous linear reading on
 25 points a decade read a one-pole fall about 0.3 % low), and phase margins within 0.005 deg (61.671 and 61.538
 deg).
+
+8.5 Revision 3: operating points and solver
+-------------------------------------------
+
+The extracted revision-3 block has 9221 lines with 6800 resistors and 2085 capacitors (sign-off step of
+``.ci/run`` at commit 2cb2f6c). From the fixed guesses of ``sim/nodeset.spice`` the plain Newton run fails on it
+at every corner under KLU, and each operating point then takes 300 to 600 iterations of dynamic gmin stepping against about 25
+from guesses near the point (``rusage totiter`` in runs on this machine before commit ec3a8a4). ``.ci/run`` on a
+clean clone of commit c7e2224 took 4350 s on 2 cores, with a sign-off step of 4120 s.
+
+Three changes cut the operating points' cost. The decks of the zin, ac, gain, noise, idd, loop, pulse, psrr and mc
+benches include ``cace/op_guesses.spice``, which gives IN and 19 inner nets of the cell their guesses as
+parameters ns_<net> at the levels of the extracted block at tt, code 0, at rest. ``cace/op_prime.spice`` then
+runs first in each deck. It solves the deck's own first point and, where IN and every guessed net lie within
+0.3 V beyond the rails, sets each ns_<net> to that point's level and resets the circuit, so that every later point
+of the run starts from them. A reset keeps the mismatch of an mc sample (sample 3 at ss_lv_cold gave zin within
+0.034 % and dnl within 0.15 % of 0.088 LSB with and without the prime). The start-up bench starts from uic and
+the position bench has its own guesses, so neither includes the files. ngspice 45 stops with a ``.nodeset`` syntax
+error where a guess in braces names a net that the deck lacks, so the guesses are not part of the header that
+every deck shares.
+
+The second change is the solver. Under KLU the plain Newton run still fails at about half of the code changes
+after the prime, while the sparse solver converges from the same guesses. The sparse solver costs more for each
+AC point, so only the decks whose analyses are operating points or a single frequency use it. The following
+table lists the time of one deck at tt on each solver, with the number of the deck's analyses whose operating
+point needed gmin stepping. The runs used the decks and extracted netlists of the CI runs at commits c16b0c9
+and 2522e16, one core each, while a CI run held two others.
+
+=====================================  ======  ======  ============  ============
+Deck at tt                             KLU, s  Sparse  Gmin on KLU   Gmin, sparse
+=====================================  ======  ======  ============  ============
+zin (32 points at 10 MHz)              64      31      20 of 33      0
+idd (16 points)                        26      14      10 of 17      0
+psrr (32 points at 1 MHz)              53      22      20 of 33      0
+gain (32 points)                       61      21      23 of 35      0
+ac (16 sweeps of 301 points)           45      87      10 of 17      0
+mc, sample 1 at ss_lv_cold             40      53      9 of 22       1 of 22
+=====================================  ======  ======  ============  ============
+
+Since commit 2cb2f6c the zin, idd and psrr decks run on the sparse solver, and their figures agree with KLU's
+within 3, 78 and 3 ppm. The gain deck reads the gain error and dnl from the difference of two points per code,
+which the solver's convergence moved by 0.019 points and 0.0025 LSB, so it stays on KLU. On KLU, the zin deck at tt
+needed gmin stepping at 20 to 24 of its 32 points. With ``itl1`` at 50 it took 68 s against 82 s at the default
+100 in one run, with the same 20 points on gmin stepping, while 30 gave 83 s and 400 gave 112 s, so no setting
+gave a clear gain. Neither ``gminfactor=100`` nor guesses on the legs' nets at their code-0 levels made it
+faster. Source stepping ahead of gmin stepping cut
+that deck from 84 to 61 s but slowed an mc sample at ss_lv_cold from 45 to 64 s and moved its zin by 0.17 %.
+With guesses at the revision-3 levels on the eight blocks, the position bench's first pass at tt did not finish
+within 16 minutes, against 6 minutes with the revision-2 guesses, so that bench keeps the latter.
+
+The third change is in the position bench. Its second pass resets the circuit to set the spread event, and a
+reset drops the saved vectors, so the spread event saved and read every net of the eight blocks. Since commit
+2522e16 both lists are named again after the reset, which cut 43 s from the pass at tt with the same figures.
+
+The tests of the guesses are listed in the following table.
+
+==============================================================  ====================
+Case                                                            Test
+==============================================================  ====================
+IN at 0.45 V and two inner nets read back as the new guesses    prime-1.1
+a net 10 mV past either rail keeps the file's guesses           prime-1.2, 1.4
+the same net 10 mV inside the rail sets them                    prime-1.3, 1.5
+a net that the cell lacks voids the run                         prime-1.6
+a guess on a net that the cell lacks voids the run              prime-1.7
+the landed files agree on the 20 guessed nets                   guess-1.1
+a missing or an extra parameter                                 guess-1.2, 1.3
+a prime without its list, a missing guesses file                guess-1.4, 1.5
+the primed decks stop on a stand-in that lacks a guessed net    rail-3.1
+==============================================================  ====================
+
+The core time of each bench on the extracted revision-3 block is listed in the following table, measured as in
+section 8.3. It comes from the sign-off step of ``.ci/run`` on a clean clone of commit 2cb2f6c on 2 cores
+(``taskset -c 0,1``, empty HOME). The mc row gives the mean of the 40 samples at each corner. The last column is
+the sum from the same step on a clean clone of commit c7e2224, before the three changes.
+
+========  =====  ==========  =========  ==========  =========  ======  =======
+Bench     tt     ss_lv_cold  ss_lv_hot  ff_hv_cold  ff_hv_hot  Sum     c7e2224
+========  =====  ==========  =========  ==========  =========  ======  =======
+zin       27     39          38         39          30         174     212
+ac        75     65          37         55          32         264     177
+gain      49     40          15         33          10         146     204
+noise     95     111         126        121         103        556     1814
+idd       13     25          23         21          11         93      98
+loop      418    351         188        275         196        1428    1245
+startup   41     39          39         43          45         206     93
+pulse     103    66          68         64          49         350     235
+psrr      21     32          30         33          23         141     204
+mc        -      28.5        37.0       -           -          2620    2370
+position  467    376         362        361         414        1981    1378
+headroom  8      10          8          8           6          40      34
+total                                                          7999    8064
+========  =====  ==========  =========  ==========  =========  ======  =======
+
+The steps of the same ``.ci/run`` are listed in the following table. The whole run took 4702 s, so it misses
+the 60 minutes (pending row ci:time).
+
+=======  =======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
+Step     install  home  netlist  benches  fresh  tables  layout  test  signoff  predict  netnoise  pending  total
+=======  =======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
+Time, s  3        0     1        2        0      183     5       194   4197     117      0         0        4702
+=======  =======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
+
+The run at c7e2224 took about 4350 s, with 91 s for the tables step, 128 s for the tests and 4120 s for sign-off.
+The tables step runs the same commands in both runs, and it took 183 s here and 143 s in a run at commit 2522e16
+an hour earlier, so this machine ran up to two times slower during the run at 2cb2f6c, and the two sums compare
+only roughly. Within the run, the noise bench fell to a third of its earlier time, while the mc, position and
+loop benches, which hold most of the AC points and the transients, take 6029 of the 7999 core-seconds.
+
+Every row's worst figure in this run equals that of ``make signoff`` at commit 1e51a02 (section 5) to the printed
+digits, except dnl. It reads -0.050 LSB at ff_hv_cold, against -0.011 LSB there. At ff_hv_cold the last five of
+the 15 steps alternate in sign with 0.013 to 0.050 LSB, and at ss_lv_cold the last three with 0.020 to 0.041 LSB.
+The pattern has not been traced. The solver moved the gain deck's dnl at tt by up to 0.0025 LSB, so how closely
+the deck's two operating points per code converge is the first suspect. A ``make signoff`` run at commit 17c960f
+gave delay_spread 0.0295 ns at ss_lv_hot, against 0.0272 ns at ff_hv_hot in this run, with the same figures for
+the open rows.

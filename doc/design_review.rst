@@ -57,7 +57,10 @@ R10    CI time budget undercounts runs and fault   medium    .ci/run prints the 
        entries                                               sign-off runs on KLU and steps the code by      all, sign-off 2122 s, and 2741 s at
                                                              alter; position at code 8 in one transient; mc  2313d6e (3864 s at 2f3085e); each bench's
                                                              and loop on 10 points a decade, read on a       cost per corner in the design notes,
-                                                             cubic; every deck saves only what it reads      section 8.3
+                                                             cubic; every deck saves only what it reads;     section 8.3; revision 3: 4350 s at c7e2224
+                                                             revision 3: nine decks start from their own     and 4702 s at 2cb2f6c, over 60 minutes,
+                                                             first point, and the zin, idd and psrr decks    pending (ci:time), section 8.5
+                                                             run on the sparse solver
 R11    the DOI stage summed currents, which gives  medium    not built yet (doi_sum)                         pending (doi_sum)
        the energy, not the width
 =====  ==========================================  ========  ==============================================  ==========================================
