@@ -542,7 +542,8 @@ mc, sample 1 at ss_lv_cold             40      53      9 of 22       1 of 22
 
 Since commit 2cb2f6c the zin, idd and psrr decks run on the sparse solver, and their figures agree with KLU's
 within 3, 78 and 3 ppm. The gain deck reads the gain error and dnl from the difference of two points per code,
-which the solver's convergence moved by 0.019 points and 0.0025 LSB, so it stays on KLU. On KLU, the zin deck at tt
+which the solver moved by 0.019 points and 0.0025 LSB, so it was left on KLU for the CI run at 2cb2f6c. The
+figures below show that KLU's are the less exact ones. On KLU, the zin deck at tt
 needed gmin stepping at 20 to 24 of its 32 points. With ``itl1`` at 50 it took 68 s against 82 s at the default
 100 in one run, with the same 20 points on gmin stepping, while 30 gave 83 s and 400 gave 112 s, so no setting
 gave a clear gain. Neither ``gminfactor=100`` nor guesses on the legs' nets at their code-0 levels made it
@@ -612,7 +613,10 @@ loop benches, which hold most of the AC points and the transients, take 6029 of 
 Every row's worst figure in this run equals that of ``make signoff`` at commit 1e51a02 (section 5) to the printed
 digits, except dnl. It reads -0.050 LSB at ff_hv_cold, against -0.011 LSB there. At ff_hv_cold the last five of
 the 15 steps alternate in sign with 0.013 to 0.050 LSB, and at ss_lv_cold the last three with 0.020 to 0.041 LSB.
-The pattern has not been traced. The solver moved the gain deck's dnl at tt by up to 0.0025 LSB, so how closely
-the deck's two operating points per code converge is the first suspect. A ``make signoff`` run at commit 17c960f
+The same deck at ff_hv_cold gives at most 0.008 LSB in those steps with ``reltol=1e-5`` or on the sparse
+solver, and 0.050 LSB again on KLU at the default tolerance (ngspice on the deck and extracted netlist of this
+run). At tt the sparse solver's dnl lies within 0.0002 LSB of the one at ``reltol=1e-5`` and KLU's within
+0.0023 LSB. The step is therefore the convergence error of KLU's gmin-stepped points, not the circuit's, and the
+gain deck's move to the sparse solver waits for a CI run (pending row design:bench:gain-solver). A ``make signoff`` run at commit 17c960f
 gave delay_spread 0.0295 ns at ss_lv_hot, against 0.0272 ns at ff_hv_hot in this run, with the same figures for
 the open rows.
