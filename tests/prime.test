@@ -36,7 +36,8 @@ proc prime_run {xv {drop {}} {unguessed {}}} {
     variable ::root
     set folder [run_bench::folder prime]
     set cell {}
-    foreach net {nrs x xz d1 vbnf vbl vbb vg dl dt vr pi pb vk kb vc vbp vbn su} {
+    # the inner nets of the generator's list, which starts with IN
+    foreach net [lrange [make_benches::guess_nets $::prime $::guesses] 1 end] {
         if {$net in $drop} continue
         set volts [expr {$net eq "x" ? $xv : 0.5}]
         lappend cell [format "V%-5s %-5s vss  %s" $net $net $volts]
