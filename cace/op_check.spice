@@ -25,6 +25,13 @@
 * of that point. The options of the attempt that reached the point stay set
 * until the next check, so a later analysis at the same point solves it the
 * same way.
+* A bench that sets op_gmin_first starts at the second attempt, so no plain
+* Newton run is made. On KLU that run fails at about half of the code changes
+* of the extracted block, and a failed run can carry a net to some 1e154 V,
+* where the square in the res_xhigh_po model overflows; ngspice prints that
+* as an error, which voids the run (the ac bench at tt in the CI run at
+* 882015a, on the CI's host). A bench on the sparse solver, where the plain
+* run converges from the run's own guesses, leaves the flag unset.
 * The first check adds these nets to the saved vectors, and the bench saves
 * its own, since every lookup in a plot of the whole extracted netlist is
 * slow.
@@ -48,6 +55,10 @@ set op_try = 0
 set op_attempts = 4
 if $?op_last
   set op_attempts = 1
+else
+  if $?op_gmin_first
+    set op_try = 1
+  end
 end
 option noopiter=0
 option gminsteps=1

@@ -13,8 +13,16 @@
 * net lies off the rails, the guesses stay as the file gives them and the
 * run goes on. A guess fixes no voltage: every point is still solved and
 * checked by benches/op_check.spice.
+* This first point goes straight to dynamic gmin stepping (option noopiter):
+* from the fixed guesses the plain Newton run failed at four of the five
+* corners on the sparse solver (the ac deck of the CI run at 2cb2f6c), and a
+* failed run can carry a net to some 1e154 V, where the square in the
+* res_xhigh_po model overflows; ngspice prints that as an error, which voids
+* the run. Later points are solved as benches/op_check.spice says.
 set op_guess_cell = ( nrs x xz d1 vbnf vbl vbb vg dl dt vr pi pb vk kb vc vbp vbn su )
+option noopiter
 op
+option noopiter=0
 set op_guess_plot = $curplot
 let op_guess_high = v(vdd) + 0.3
 let op_guess_off = 0

@@ -120,6 +120,18 @@ test prime-1.5 {x 10 mV inside the lower rail: the guesses take the point} -body
     primed [prime_run -0.29]
 } -result {primed 0.4500 -0.2900 0.5000}
 
+# A reset clears the option, so only a run that keeps the fixed guesses shows
+# that the prime sets it back.
+test prime-1.8 {the prime's point goes straight to dynamic gmin stepping, and the next one starts by plain Newton, primed or not} -body {
+    set found {}
+    foreach {xv said} {0.6 {primed the guesses} 1.81 {kept the fixed guesses}} {
+        lassign [prime_run $xv] status log
+        lappend found $status [regexp -all -line {Starting dynamic gmin stepping} $log] \
+            [string match "*$said*" $log]
+    }
+    return $found
+} -result {0 1 1 0 1 1}
+
 test prime-1.6 {a net in the prime's list that the cell lacks fails the run} -body {
     set result [prime_run 0.6 kb kb]
     list [primed $result] [regexp {vector x1\.kb} [lindex $result 1]]

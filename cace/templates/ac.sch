@@ -93,6 +93,11 @@ save i(vsense) i(vin)
 set op_blocks = ( x1 )
 set op_ports = ( in out g0 g1 g2 g3 vdd )
 set op_ac
+* Every point starts by dynamic gmin stepping (op_gmin_first in
+* benches/op_check.spice). The deck stays on KLU, which runs its 301
+* frequencies about twice as fast as the sparse solver, and KLU's plain
+* Newton run fails at about half of the code changes.
+set op_gmin_first
 set op_sweep = ( dec 50 1k 1g )
 
 let k = 0

@@ -77,7 +77,13 @@ N 1020 30 1020 50 {lab=GND}
 C {devices/gnd.sym} 1020 50 0 0 {name=l9 lab=GND}
 C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value="
 * Bin each device on its finger width W/nf, as in the extracted netlist.
-.option wnflag=1
+* On KLU the plain Newton run fails at about half of the code changes of the
+* extracted block, and a failed run can carry a net to some 1e154 V, where
+* the square in the res_xhigh_po model overflows into an ngspice error that
+* voids the run. The sparse solver converges from the run's own guesses, and
+* its points agree from code to code: on KLU the steps of the codes that fell
+* to gmin stepping moved dnl by up to 0.04 LSB (design notes, section 8.5).
+.option wnflag=1 sparse
 .param code = 0
 .include CACE\{root\}/cace/op_guesses.spice
 .control

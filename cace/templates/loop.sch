@@ -79,7 +79,12 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 * Bin each device on its finger width W/nf, as in the extracted netlist.
 * keepopinfo writes the operating point of each ac sweep into a plot of its
 * own, which the operating-point check reads.
-.option wnflag=1 keepopinfo
+* On KLU the plain Newton run fails at about half of the code changes of the
+* extracted block, and a failed run can carry a net to some 1e154 V, where
+* the square in the res_xhigh_po model overflows into an ngspice error that
+* voids the run. The sparse solver converges from the run's own guesses, and
+* the deck takes about as long on it as on KLU.
+.option wnflag=1 keepopinfo sparse
 .param code = 0
 .param at_peak = 0
 .param tian_v = 1

@@ -472,6 +472,12 @@ save i(vend_a) i(vend_b) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8)
 set op_blocks = ( x1 x2 x3 x4 x5 x6 x7 x8 )
 set op_ports = ( in1 in2 in3 in4 in5 in6 in7 in8 n1 n2 n3 n4 n5 n6 n7 n8 g0 g1 g2 g3 vdd )
 set op_tran
+* Every point starts by dynamic gmin stepping (op_gmin_first in
+* benches/op_check.spice). The deck stays on KLU for its transients, which
+* ran two to three times as fast on it as on the sparse solver in the pulse
+* deck, and KLU's plain Newton run from the fixed guesses fails at every
+* corner.
+set op_gmin_first
 setplot const
 let pitch = 2/9
 let pass = 1

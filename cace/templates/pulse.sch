@@ -96,6 +96,11 @@ save i(vin) i(vsense)
 set op_blocks = ( x1 )
 set op_ports = ( in out g0 g1 g2 g3 vdd )
 set op_tran
+* Every point starts by dynamic gmin stepping (op_gmin_first in
+* benches/op_check.spice). The deck stays on KLU, which runs its
+* transients two to three times as fast as the sparse solver, and KLU's
+* plain Newton run fails at about half of the code changes.
+set op_gmin_first
 set op_sweep = ( 0.5n 120n )
 
 * the delays live in the const plot, which destroy all keeps

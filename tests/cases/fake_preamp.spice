@@ -54,13 +54,15 @@ Rsupply VDD   VSS   {fake_rsupply} noisy=0
 
 * the inner nets of the schematic that every bench checks against the rails:
 * VBNF sits at fake_vnet at code fake_netcode, or at every code when
-* fake_netall is 1, and at half the supply otherwise. VBN holds two points
+* fake_netall is 1, and at half the supply otherwise. VBLR holds two points
 * when fake_bistable is 1: plain Newton from 0 V reaches 5 V, off the upper
 * rail, and gmin stepping reaches 0.52 V; else it sits at VSS through 1 kohm.
+* No guess of cace/op_guesses.spice names VBLR, so every point after the
+* prime starts it from 0 V.
 * The square is written as a product: written with ^, gmin stepping under
 * ngbehavior=hsa, which the runs set, stayed at 5 V in a run here.
 * tests/benches.test adds a 1 kohm resistor to VSS ahead of .ends for every
 * other net that benches/op_check.spice checks.
 Bvbnf   vbnf  VSS   V = ((fake_netall > 0.5) || (abs(V(code) - fake_netcode) < 0.5)) ? fake_vnet : V(VDD,VSS)/2
-Bvbn    vbn   VSS   I = (fake_bistable > 0.5) ? 1e-9*((V(vbn,VSS) - 5) + 5.5*exp(-(V(vbn,VSS) - 0.5)*(V(vbn,VSS) - 0.5)/0.0025)) : V(vbn,VSS)/1000
+Bvblr   vblr  VSS   I = (fake_bistable > 0.5) ? 1e-9*((V(vblr,VSS) - 5) + 5.5*exp(-(V(vblr,VSS) - 0.5)*(V(vblr,VSS) - 0.5)/0.0025)) : V(vblr,VSS)/1000
 .ends
