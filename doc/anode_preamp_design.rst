@@ -369,7 +369,8 @@ remove the cause at 10 nA more noise (pending row design:op:res-xhigh-solutions)
 
 Sign-off runs on the KLU solver, which made the revision-2 benches three to five times faster with the same
 figures. The noise deck keeps the sparse solver, because ngspice runs ``.noise`` on it only. Since commit 2cb2f6c
-the zin, idd and psrr decks run on the sparse solver as well (section 8.5).
+the zin, idd and psrr decks run on the sparse solver as well (section 8.5), and since commit a26f20d the gain, mc
+and loop decks too, while the ac, pulse and position decks on KLU solve every point by gmin stepping (section 8.6).
 
 8 Operating-point check and bench cost
 ======================================
@@ -400,7 +401,8 @@ the same net 10 mV inside the rail: no figure fails                 rail-1.2
 10 mV past and inside the lower rail, in an AC and a transient      rail-1.3
 every block of the position bench is checked                        rail-1.4
 one attempt in the start-up bench                                   rail-1.5
-a first solution off the rails that the second attempt mends        rail-2.1 (gain, zin and pulse)
+a first solution off the rails that the second attempt mends        rail-2.1 (gain and zin)
+a bench that starts by gmin stepping (ac, pulse): no plain run      rail-2.1, gain-2.8, gain-2.9
 a point that no attempt mends                                       gain-2.6, rail-1.1
 a stand-in without one of the checked nets                          rail-3.1, rail-3.2
 the net list read from the netlist, a net added, unreadable input   gen-4.1 to gen-4.7
@@ -566,6 +568,7 @@ a net 10 mV past either rail keeps the file's guesses           prime-1.2, 1.4
 the same net 10 mV inside the rail sets them                    prime-1.3, 1.5
 a net that the cell lacks voids the run                         prime-1.6
 a guess on a net that the cell lacks voids the run              prime-1.7
+the prime's point by gmin stepping, the next by plain Newton    prime-1.8
 the landed files agree on the 20 guessed nets                   guess-1.1
 a missing or an extra parameter                                 guess-1.2, 1.3
 a prime without its list, a missing guesses file                guess-1.4, 1.5
@@ -617,6 +620,6 @@ The same deck at ff_hv_cold gives at most 0.008 LSB in those steps with ``reltol
 solver, and 0.050 LSB again on KLU at the default tolerance (ngspice on the deck and extracted netlist of this
 run). At tt the sparse solver's dnl lies within 0.0002 LSB of the one at ``reltol=1e-5`` and KLU's within
 0.0023 LSB. The step is therefore the convergence error of KLU's gmin-stepped points, not the circuit's, and the
-gain deck's move to the sparse solver waits for a CI run (pending row design:bench:gain-solver). A ``make signoff`` run at commit 17c960f
+gain deck moved to the sparse solver in commit a26f20d (section 8.6). A ``make signoff`` run at commit 17c960f
 gave delay_spread 0.0295 ns at ss_lv_hot, against 0.0272 ns at ff_hv_hot in this run, with the same figures for
 the open rows.
