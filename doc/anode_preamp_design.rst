@@ -375,7 +375,8 @@ and loop decks too, while the ac, pulse and position decks on KLU solve every po
 8 Operating-point check and bench cost
 ======================================
 
-Sections 8.1 to 8.4 were measured on the revision-2 block, and section 8.5 gives the cost of revision 3.
+Sections 8.1 to 8.4 were measured on the revision-2 block. Section 8.5 gives the cost of revision 3, and section
+8.6 the solver of each deck since commit a26f20d with the time of the CI run at commit ae8552b.
 
 8.1 Operating-point check
 -------------------------
@@ -623,3 +624,110 @@ run). At tt the sparse solver's dnl lies within 0.0002 LSB of the one at ``relto
 gain deck moved to the sparse solver in commit a26f20d (section 8.6). A ``make signoff`` run at commit 17c960f
 gave delay_spread 0.0295 ns at ss_lv_hot, against 0.0272 ns at ff_hv_hot in this run, with the same figures for
 the open rows.
+
+8.6 Solver per deck since commit a26f20d
+----------------------------------------
+
+The CI run at commit 882015a failed after 1694 s. In its sign-off step (1404 s on the CI's host) the ac deck
+at tt printed ``Error: -4.44781e+154, 2 out of range for ^``, so the bw and peaking rows had no value at tt. The
+deck ran on KLU, where a plain Newton run that fails can leave a net near 1e154 V. The res_xhigh_po model
+squares that voltage, the square overflows, and ngspice stops the run with the error. The same deck had
+converged on this machine in the clean-clone run at commit 2cb2f6c (section 8.5), so whether a failed plain run
+reaches the overflow depends on the host, as the false solutions of the same model do (section 7).
+
+Since commit a26f20d no deck runs a plain Newton run on KLU. The solver and first attempt of each deck are
+listed in the following table.
+
+=====================================  =======  ===================================================
+Deck                                   Solver   First attempt at each point
+=====================================  =======  ===================================================
+prime (cace/op_prime.spice)            as deck  dynamic gmin stepping
+zin, idd, psrr, noise, gain, mc, loop  sparse   plain Newton from the primed guesses
+ac, pulse, position                    KLU      dynamic gmin stepping (op_gmin_first)
+headroom                               KLU      dynamic gmin stepping at both points
+startup                                KLU      no operating point, every node from 0 V (uic)
+=====================================  =======  ===================================================
+
+KLU stays on the ac, pulse and position decks, because an AC point or a time step of the extracted block costs
+about half as much there. The split comes from the following runs on the decks and extracted netlists of the
+clean-clone run at commit 2cb2f6c, eight at a time on this machine. The logs of these runs were lost in a reset
+of the machine and are not in the repository, so only the times and the largest differences remain.
+
+==========================================  ===============  ===============  ======
+Deck                                        KLU, plain, s    KLU, gmin, s     Sparse
+==========================================  ===============  ===============  ======
+ac at tt                                    -                58               131
+ac at ss_lv_cold                            -                92               142
+gain at ff_hv_cold                          -                75               57
+gain at ss_lv_cold                          -                86               36
+mc, sample 1 at ss_lv_cold                  33               69               57
+loop at tt, regulation loop                 216              312              235
+loop at tt, servo loop                      259              308              228
+==========================================  ===============  ===============  ======
+
+On the chosen solver the ac deck gave bw within 0.01 % and peaking within 0.13 % (0.3387 against 0.3392 dB at
+ss_lv_cold, code 0) of KLU with plain Newton first. The mc sample gave zin, bw and both phase margins within
+0.031 % and its dnl steps within 1.1 %, and the loop decks gave every phase margin within 0.004 %. The gain deck
+with every point by gmin stepping took 264 s at ff_hv_cold on the sparse solver, so it keeps plain Newton after
+the prime.
+
+The clean-clone run of ``.ci/run`` at commit ae8552b on 2 cores of this machine (``taskset -c 0,1``, empty
+HOME) ended with exit 0 after 3141 s and ``SIGNOFF OPEN``, with zin, noise, mc_yield and out_quiescent open as in
+``signoff/pending``. Every row's worst figure equals section 5 to the printed digits. dnl reads -0.0113 LSB at
+ff_hv_cold on the sparse solver, against -0.050 LSB on KLU at commit 2cb2f6c, and mc_stability reads 54.344
+deg (ss_lv_hot, sample 23). In that run's logs, dynamic gmin stepping ran only at the prime of each sparse
+deck and mc sample, so no plain Newton run failed there. Three gmin-stepped points on KLU lay off the rails and
+were mended by the check's later attempts in the same run. These were ac at tt, code 9, and pulse at tt, code
+9, both by source stepping, and pulse at ff_hv_cold, code 7, by source stepping after spice3 gmin stepping had
+left the net off the rails (pending row design:op:res-xhigh-solutions).
+
+The core time of each bench in that run is listed in the following table, measured as in section 8.3. The mc
+row gives the mean of the 40 samples at each corner.
+
+========  =====  ==========  =========  ==========  =========  ====
+Bench     tt     ss_lv_cold  ss_lv_hot  ff_hv_cold  ff_hv_hot  Sum
+========  =====  ==========  =========  ==========  =========  ====
+zin       18     23          17         18          16         92
+ac        20     22          23         26          22         112
+gain      16     16          16         13          12         72
+noise     56     56          54         61          62         288
+idd       10     10          11         11          12         54
+loop      201    205         225        219         198        1048
+startup   27     30          23         28          30         137
+pulse     54     51          38         49          42         234
+psrr      20     17          16         18          23         94
+mc        -      29.1        27.2       -           -          2255
+position  245    368         245        259         245        1362
+headroom  5      5           5          6           5          25
+total                                                          5773
+========  =====  ==========  =========  ==========  =========  ====
+
+The steps of the same run are listed in the following table.
+
+=======  =======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
+Step     install  home  netlist  benches  fresh  tables  layout  test  signoff  predict  netnoise  pending  total
+=======  =======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
+Time, s  2        0     0        1        0      66      2       93    2934     43       0         0        3141
+=======  =======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
+
+The run stays within 60 minutes but not within the 50 minutes that the bench-cost issue sets, so the pending row
+ci:time stays. The tables step ran the same commands in 66 s here and in 183 s at commit 2cb2f6c, so the
+machine's speed still sets most of the difference from section 8.5.
+
+The mc, position and loop benches take 4665 of the 5773 core-seconds. Copies of their decks from this run, with
+the analyses cut short, show how much of that fewer analysis points can remove. They were run on this machine,
+two to four at a time, and are listed in the following table.
+
+=========================================  =======  ======================================  =========
+Deck                                       Whole    Cut short                               Cut, s
+=========================================  =======  ======================================  =========
+mc, sample 1 at ss_lv_cold                 30.8     every sweep at one point                17.5
+loop at tt, regulation loop                86.8     every sweep at one point                31.4
+position at tt                             363      both transients stopped at 1 ns         244.5
+=========================================  =======  ======================================  =========
+
+The 22 operating points of an mc sample with its set-up thus take 57 % of it, and the two operating points of
+the position deck (eight extracted blocks, by dynamic gmin stepping) about two thirds. Only the loop deck is
+dominated by its AC points. The position deck with the revision-3 guesses of ``cace/op_guesses.spice`` on all
+eight blocks took 227.6 s cut short. On the sparse solver it was stopped unfinished after about 280 s, already
+longer than on KLU. Neither change was taken.

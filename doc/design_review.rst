@@ -59,8 +59,12 @@ R10    CI time budget undercounts runs and fault   medium    .ci/run prints the 
                                                              and loop on 10 points a decade, read on a       cost per corner in the design notes,
                                                              cubic; every deck saves only what it reads;     section 8.3; revision 3: 4350 s at c7e2224
                                                              revision 3: nine decks start from their own     and 4702 s at 2cb2f6c, over 60 minutes,
-                                                             first point, and the zin, idd and psrr decks    pending (ci:time), section 8.5
-                                                             run on the sparse solver
+                                                             first point, and the zin, idd and psrr decks    section 8.5; 3141 s at ae8552b (sign-off
+                                                             run on the sparse solver; since a26f20d the     2934 s), over the issue's 50 minutes,
+                                                             gain, mc and loop decks too, and the ac, pulse  pending (ci:time), section 8.6
+                                                             and position decks start every point by gmin
+                                                             stepping, so no deck on KLU solves an
+                                                             operating point by plain Newton
 R11    the DOI stage summed currents, which gives  medium    not built yet (doi_sum)                         pending (doi_sum)
        the energy, not the width
 =====  ==========================================  ========  ==============================================  ==========================================
