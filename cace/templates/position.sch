@@ -279,7 +279,7 @@ N 360 370 360 350 {lab=IN1}
 C {devices/lab_pin.sym} 360 350 0 0 {name=p117 sig_type=std_logic lab=IN1}
 N 360 430 360 450 {lab=SRC1}
 C {devices/lab_pin.sym} 360 450 0 0 {name=p118 sig_type=std_logic lab=SRC1}
-C {devices/bsource.sym} 480 400 0 0 {name=Banode1 VAR=I FUNC="CACE\{anode_peak\}*\{weight1\}*(time < \{at1\} ? exp(-0.5*((time - \{at1\})/\{pulse_sigma\})^2) : exp(-(time - \{at1\})/CACE\{pulse_decay\}))" m=1}
+C {devices/bsource.sym} 480 400 0 0 {name=Banode1 VAR=I FUNC="CACE\{anode_peak\}*(time < \{at1\} ? exp(-0.5*((time - \{at1\})/\{pulse_sigma\})^2) : exp(-(time - \{at1\})/CACE\{pulse_decay\}))" m=1}
 N 480 370 480 350 {lab=SRC1}
 C {devices/lab_pin.sym} 480 350 0 0 {name=p119 sig_type=std_logic lab=SRC1}
 N 480 430 480 450 {lab=GND}
@@ -294,7 +294,7 @@ N 960 370 960 350 {lab=IN2}
 C {devices/lab_pin.sym} 960 350 0 0 {name=p123 sig_type=std_logic lab=IN2}
 N 960 430 960 450 {lab=SRC2}
 C {devices/lab_pin.sym} 960 450 0 0 {name=p124 sig_type=std_logic lab=SRC2}
-C {devices/bsource.sym} 1080 400 0 0 {name=Banode2 VAR=I FUNC="CACE\{anode_peak\}*\{weight2\}*(time < \{at2\} ? exp(-0.5*((time - \{at2\})/\{pulse_sigma\})^2) : exp(-(time - \{at2\})/CACE\{pulse_decay\}))" m=1}
+C {devices/bsource.sym} 1080 400 0 0 {name=Banode2 VAR=I FUNC="CACE\{anode_peak\}*(time < \{at2\} ? exp(-0.5*((time - \{at2\})/\{pulse_sigma\})^2) : exp(-(time - \{at2\})/CACE\{pulse_decay\}))" m=1}
 N 1080 370 1080 350 {lab=SRC2}
 C {devices/lab_pin.sym} 1080 350 0 0 {name=p125 sig_type=std_logic lab=SRC2}
 N 1080 430 1080 450 {lab=GND}
@@ -309,7 +309,7 @@ N 1560 370 1560 350 {lab=IN3}
 C {devices/lab_pin.sym} 1560 350 0 0 {name=p129 sig_type=std_logic lab=IN3}
 N 1560 430 1560 450 {lab=SRC3}
 C {devices/lab_pin.sym} 1560 450 0 0 {name=p130 sig_type=std_logic lab=SRC3}
-C {devices/bsource.sym} 1680 400 0 0 {name=Banode3 VAR=I FUNC="CACE\{anode_peak\}*\{weight3\}*(time < \{at3\} ? exp(-0.5*((time - \{at3\})/\{pulse_sigma\})^2) : exp(-(time - \{at3\})/CACE\{pulse_decay\}))" m=1}
+C {devices/bsource.sym} 1680 400 0 0 {name=Banode3 VAR=I FUNC="CACE\{anode_peak\}*(time < \{at3\} ? exp(-0.5*((time - \{at3\})/\{pulse_sigma\})^2) : exp(-(time - \{at3\})/CACE\{pulse_decay\}))" m=1}
 N 1680 370 1680 350 {lab=SRC3}
 C {devices/lab_pin.sym} 1680 350 0 0 {name=p131 sig_type=std_logic lab=SRC3}
 N 1680 430 1680 450 {lab=GND}
@@ -324,7 +324,7 @@ N 2160 370 2160 350 {lab=IN4}
 C {devices/lab_pin.sym} 2160 350 0 0 {name=p135 sig_type=std_logic lab=IN4}
 N 2160 430 2160 450 {lab=SRC4}
 C {devices/lab_pin.sym} 2160 450 0 0 {name=p136 sig_type=std_logic lab=SRC4}
-C {devices/bsource.sym} 2280 400 0 0 {name=Banode4 VAR=I FUNC="CACE\{anode_peak\}*\{weight4\}*(time < \{at4\} ? exp(-0.5*((time - \{at4\})/\{pulse_sigma\})^2) : exp(-(time - \{at4\})/CACE\{pulse_decay\}))" m=1}
+C {devices/bsource.sym} 2280 400 0 0 {name=Banode4 VAR=I FUNC="CACE\{anode_peak\}*(time < \{at4\} ? exp(-0.5*((time - \{at4\})/\{pulse_sigma\})^2) : exp(-(time - \{at4\})/CACE\{pulse_decay\}))" m=1}
 N 2280 370 2280 350 {lab=SRC4}
 C {devices/lab_pin.sym} 2280 350 0 0 {name=p137 sig_type=std_logic lab=SRC4}
 N 2280 430 2280 450 {lab=GND}
@@ -339,7 +339,7 @@ N 2760 370 2760 350 {lab=IN5}
 C {devices/lab_pin.sym} 2760 350 0 0 {name=p141 sig_type=std_logic lab=IN5}
 N 2760 430 2760 450 {lab=SRC5}
 C {devices/lab_pin.sym} 2760 450 0 0 {name=p142 sig_type=std_logic lab=SRC5}
-C {devices/bsource.sym} 2880 400 0 0 {name=Banode5 VAR=I FUNC="CACE\{anode_peak\}*\{weight5\}*(time < \{at5\} ? exp(-0.5*((time - \{at5\})/\{pulse_sigma\})^2) : exp(-(time - \{at5\})/CACE\{pulse_decay\}))" m=1}
+C {devices/bsource.sym} 2880 400 0 0 {name=Banode5 VAR=I FUNC="CACE\{anode_peak\}*(time < \{at5\} ? exp(-0.5*((time - \{at5\})/\{pulse_sigma\})^2) : exp(-(time - \{at5\})/CACE\{pulse_decay\}))" m=1}
 N 2880 370 2880 350 {lab=SRC5}
 C {devices/lab_pin.sym} 2880 350 0 0 {name=p143 sig_type=std_logic lab=SRC5}
 N 2880 430 2880 450 {lab=GND}
@@ -354,7 +354,7 @@ N 3360 370 3360 350 {lab=IN6}
 C {devices/lab_pin.sym} 3360 350 0 0 {name=p147 sig_type=std_logic lab=IN6}
 N 3360 430 3360 450 {lab=SRC6}
 C {devices/lab_pin.sym} 3360 450 0 0 {name=p148 sig_type=std_logic lab=SRC6}
-C {devices/bsource.sym} 3480 400 0 0 {name=Banode6 VAR=I FUNC="CACE\{anode_peak\}*\{weight6\}*(time < \{at6\} ? exp(-0.5*((time - \{at6\})/\{pulse_sigma\})^2) : exp(-(time - \{at6\})/CACE\{pulse_decay\}))" m=1}
+C {devices/bsource.sym} 3480 400 0 0 {name=Banode6 VAR=I FUNC="CACE\{anode_peak\}*(time < \{at6\} ? exp(-0.5*((time - \{at6\})/\{pulse_sigma\})^2) : exp(-(time - \{at6\})/CACE\{pulse_decay\}))" m=1}
 N 3480 370 3480 350 {lab=SRC6}
 C {devices/lab_pin.sym} 3480 350 0 0 {name=p149 sig_type=std_logic lab=SRC6}
 N 3480 430 3480 450 {lab=GND}
@@ -369,7 +369,7 @@ N 3960 370 3960 350 {lab=IN7}
 C {devices/lab_pin.sym} 3960 350 0 0 {name=p153 sig_type=std_logic lab=IN7}
 N 3960 430 3960 450 {lab=SRC7}
 C {devices/lab_pin.sym} 3960 450 0 0 {name=p154 sig_type=std_logic lab=SRC7}
-C {devices/bsource.sym} 4080 400 0 0 {name=Banode7 VAR=I FUNC="CACE\{anode_peak\}*\{weight7\}*(time < \{at7\} ? exp(-0.5*((time - \{at7\})/\{pulse_sigma\})^2) : exp(-(time - \{at7\})/CACE\{pulse_decay\}))" m=1}
+C {devices/bsource.sym} 4080 400 0 0 {name=Banode7 VAR=I FUNC="CACE\{anode_peak\}*(time < \{at7\} ? exp(-0.5*((time - \{at7\})/\{pulse_sigma\})^2) : exp(-(time - \{at7\})/CACE\{pulse_decay\}))" m=1}
 N 4080 370 4080 350 {lab=SRC7}
 C {devices/lab_pin.sym} 4080 350 0 0 {name=p155 sig_type=std_logic lab=SRC7}
 N 4080 430 4080 450 {lab=GND}
@@ -384,7 +384,7 @@ N 4560 370 4560 350 {lab=IN8}
 C {devices/lab_pin.sym} 4560 350 0 0 {name=p159 sig_type=std_logic lab=IN8}
 N 4560 430 4560 450 {lab=SRC8}
 C {devices/lab_pin.sym} 4560 450 0 0 {name=p160 sig_type=std_logic lab=SRC8}
-C {devices/bsource.sym} 4680 400 0 0 {name=Banode8 VAR=I FUNC="CACE\{anode_peak\}*\{weight8\}*(time < \{at8\} ? exp(-0.5*((time - \{at8\})/\{pulse_sigma\})^2) : exp(-(time - \{at8\})/CACE\{pulse_decay\}))" m=1}
+C {devices/bsource.sym} 4680 400 0 0 {name=Banode8 VAR=I FUNC="CACE\{anode_peak\}*(time < \{at8\} ? exp(-0.5*((time - \{at8\})/\{pulse_sigma\})^2) : exp(-(time - \{at8\})/CACE\{pulse_decay\}))" m=1}
 N 4680 370 4680 350 {lab=SRC8}
 C {devices/lab_pin.sym} 4680 350 0 0 {name=p161 sig_type=std_logic lab=SRC8}
 N 4680 430 4680 450 {lab=GND}
@@ -399,32 +399,30 @@ C {devices/code_shown.sym} -640 900 0 0 {name=control only_toplevel=false value=
 .option wnflag=1
 .option noinit
 .param code = 8
-.param spread = 0
 
 * Gaussian rise to each peak and exponential decay after it, as in the pulse
-* bench. With spread = 0 input k peaks at first + (k - 1) spacing. With
-* spread = 1 inputs 3, 4 and 5 peak together at first, the outer two at half
-* the current.
+* bench. Input k peaks at first + (k - 1) spacing.
 .param pulse_sigma = \{CACE\{pulse_rise\}/(sqrt(2*ln(10)) - sqrt(2*ln(10/9)))\}
 .param first   = 100n
 .param spacing = 1u
 .param lead    = 50n
 .param at1     = \{first\}
-.param at2     = \{first + 1*spacing*(1 - spread)\}
-.param at3     = \{first + 2*spacing*(1 - spread)\}
-.param at4     = \{first + 3*spacing*(1 - spread)\}
-.param at5     = \{first + 4*spacing*(1 - spread)\}
-.param at6     = \{first + 5*spacing*(1 - spread)\}
-.param at7     = \{first + 6*spacing*(1 - spread)\}
-.param at8     = \{first + 7*spacing*(1 - spread)\}
-.param weight1 = \{1 - spread\}
-.param weight2 = \{1 - spread\}
-.param weight3 = \{1 - spread/2\}
-.param weight4 = 1
-.param weight5 = \{1 - spread/2\}
-.param weight6 = \{1 - spread\}
-.param weight7 = \{1 - spread\}
-.param weight8 = \{1 - spread\}
+.param at2     = \{first + 1*spacing\}
+.param at3     = \{first + 2*spacing\}
+.param at4     = \{first + 3*spacing\}
+.param at5     = \{first + 4*spacing\}
+.param at6     = \{first + 5*spacing\}
+.param at7     = \{first + 6*spacing\}
+.param at8     = \{first + 7*spacing\}
+
+* The spread event: inputs 3, 4 and 5 peak together at first, the outer two
+* at half the current. Its sources stay at m = 0 until the second pass, which
+* turns the eight single pulses off and these on by alter. A reset after
+* a changed parameter would parse the eight extracted blocks again, which
+* took 66 s of the 221 s of the deck at tt.
+Bspread3 SRC3 GND I = 0.5*CACE\{anode_peak\}*(time < \{first\} ? exp(-0.5*((time - \{first\})/\{pulse_sigma\})^2) : exp(-(time - \{first\})/CACE\{pulse_decay\})) m=0
+Bspread4 SRC4 GND I = CACE\{anode_peak\}*(time < \{first\} ? exp(-0.5*((time - \{first\})/\{pulse_sigma\})^2) : exp(-(time - \{first\})/CACE\{pulse_decay\})) m=0
+Bspread5 SRC5 GND I = 0.5*CACE\{anode_peak\}*(time < \{first\} ? exp(-0.5*((time - \{first\})/\{pulse_sigma\})^2) : exp(-(time - \{first\})/CACE\{pulse_decay\})) m=0
 
 * The B-source pulses set no breakpoints. Vsteps repeats a zero-volt PWL
 * every spacing from lead ahead of each peak. Its corners are 1 ns apart from
@@ -457,14 +455,6 @@ C {devices/code_shown.sym} -640 900 0 0 {name=control only_toplevel=false value=
 .csparam lead    = \{lead\}
 .csparam low     = \{CACE\{out_low\}\}
 .csparam high    = \{CACE\{out_high\}\}
-.csparam weight1 = \{weight1\}
-.csparam weight2 = \{weight2\}
-.csparam weight3 = \{weight3\}
-.csparam weight4 = \{weight4\}
-.csparam weight5 = \{weight5\}
-.csparam weight6 = \{weight6\}
-.csparam weight7 = \{weight7\}
-.csparam weight8 = \{weight8\}
 .control
 set num_threads=1
 
@@ -488,13 +478,27 @@ while pass < 3
     let count = 8
     let stop = first + 7*spacing + 400e-9
   else
-    alterparam code = 15
-    alterparam spread = 1
-    reset
-* reset drops the saved vectors; reading a plot of every net of the eight
-* blocks took 43 s more at tt in a run on this machine, so both lists are named again
-    unset op_saved
-    save i(vend_a) i(vend_b) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8)
+    alter @banode1[m] = 0
+    alter @banode2[m] = 0
+    alter @banode3[m] = 0
+    alter @banode4[m] = 0
+    alter @banode5[m] = 0
+    alter @banode6[m] = 0
+    alter @banode7[m] = 0
+    alter @banode8[m] = 0
+    alter @bspread3[m] = 1
+    alter @bspread4[m] = 1
+    alter @bspread5[m] = 1
+    let supply = @vdd[dc]
+    let code = 15
+    let level = supply*(code - 2*floor(code/2))
+    alter vg0 dc = $&level
+    let level = supply*(floor(code/2) - 2*floor(code/4))
+    alter vg1 dc = $&level
+    let level = supply*(floor(code/4) - 2*floor(code/8))
+    alter vg2 dc = $&level
+    let level = supply*(floor(code/8) - 2*floor(code/16))
+    alter vg3 dc = $&level
     let count = 1
     let stop = first + 400e-9
   end
@@ -570,8 +574,13 @@ while pass < 3
         if pass = 1
           let ideal = (9 - 2*k)/9
         else
-          let total = weight1 + weight2 + weight3 + weight4 + weight5 + weight6 + weight7 + weight8
-          let moment = 7*weight1 + 5*weight2 + 3*weight3 + weight4 - weight5 - 3*weight6 - 5*weight7 - 7*weight8
+* weights of the spread sources
+          let weight = vector(8)*0
+          let weight[2] = 0.5
+          let weight[3] = 1
+          let weight[4] = 0.5
+          let total = mean(weight)*8
+          let moment = 7*weight[0] + 5*weight[1] + 3*weight[2] + weight[3] - weight[4] - 3*weight[5] - 5*weight[6] - 7*weight[7]
           let ideal = moment/(9*total)
         end
         let offset = (position - ideal)/pitch*100
