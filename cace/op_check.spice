@@ -30,8 +30,11 @@
 * of the extracted block, and a failed run can carry a net to some 1e154 V,
 * where the square in the res_xhigh_po model overflows; ngspice prints that
 * as an error, which voids the run (the ac bench at tt in the CI run at
-* 882015a, on the CI's host). A bench on the sparse solver, where the plain
-* run converges from the run's own guesses, leaves the flag unset.
+* 882015a, on the CI's host). Gmin stepping on KLU reached the same overflow
+* (the ac bench at tt, code 11, in the CI run at 33bc0bb), so only the
+* position bench, whose eight blocks solve more slowly on the sparse
+* solver, keeps KLU and the flag. A bench on the sparse solver, where
+* the plain run converges from the run's own guesses, leaves it unset.
 * The first check adds these nets to the saved vectors, and the bench saves
 * its own, since every lookup in a plot of the whole extracted netlist is
 * slow.

@@ -3,12 +3,13 @@
 * The operating points are written as ASCII raw files into the run folder,
 * and sim/headroom.tcl (the bench's post script) reads them against the gm/ID
 * tables.
-.option wnflag=1
+.option wnflag=1 sparse
 * Both points go straight to dynamic gmin stepping: from the fixed guesses of
 * sim/nodeset.spice the plain Newton run failed at every corner in the CI run
 * at 2cb2f6c, and a failed run can carry a net to some 1e154 V, where the
 * square in the res_xhigh_po model overflows into an ngspice error that voids
-* the run.
+* the run. On KLU, gmin stepping reached the same overflow in the ac deck at
+* tt in the CI run at 33bc0bb, so both points are solved on the sparse solver.
 .option noopiter
 .param ia = 0
 .param vout_cm = 0.35

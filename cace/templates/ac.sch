@@ -79,7 +79,11 @@ C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value=
 * Bin each device on its finger width W/nf, as in the extracted netlist.
 * keepopinfo writes the operating point of each ac sweep into a plot of its
 * own, which the operating-point check reads.
-.option wnflag=1 keepopinfo
+* On KLU, dynamic gmin stepping carried a net to some 1e154 V at code 11 at
+* tt in the CI run at 33bc0bb, where the square in the res_xhigh_po model
+* overflows into an ngspice error that voids the run. The sparse solver
+* converges from the run's own guesses without gmin stepping.
+.option wnflag=1 keepopinfo sparse
 .param code = 0
 .include CACE\{root\}/cace/op_guesses.spice
 .control
@@ -93,11 +97,6 @@ save i(vsense) i(vin)
 set op_blocks = ( x1 )
 set op_ports = ( in out g0 g1 g2 g3 vdd )
 set op_ac
-* Every point starts by dynamic gmin stepping (op_gmin_first in
-* benches/op_check.spice). The deck stays on KLU, which runs its 301
-* frequencies about twice as fast as the sparse solver, and KLU's plain
-* Newton run fails at about half of the code changes.
-set op_gmin_first
 set op_sweep = ( dec 50 1k 1g )
 
 let k = 0

@@ -463,10 +463,11 @@ set op_blocks = ( x1 x2 x3 x4 x5 x6 x7 x8 )
 set op_ports = ( in1 in2 in3 in4 in5 in6 in7 in8 n1 n2 n3 n4 n5 n6 n7 n8 g0 g1 g2 g3 vdd )
 set op_tran
 * Every point starts by dynamic gmin stepping (op_gmin_first in
-* benches/op_check.spice). The deck stays on KLU for its transients, which
-* ran two to three times as fast on it as on the sparse solver in the pulse
-* deck, and KLU's plain Newton run from the fixed guesses fails at every
-* corner.
+* benches/op_check.spice). The deck stays on KLU, since a copy of it at tt
+* cut short to its operating points ran longer on the sparse solver (stopped
+* after 280 s) than on KLU (245 s), and KLU's plain Newton run from the fixed
+* guesses fails at every corner. Gmin stepping on KLU can reach the res_xhigh_po overflow
+* that voids the run (pending row design:op:res-xhigh-solutions).
 set op_gmin_first
 setplot const
 let pitch = 2/9

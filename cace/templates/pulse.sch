@@ -77,7 +77,12 @@ N 1020 30 1020 50 {lab=GND}
 C {devices/gnd.sym} 1020 50 0 0 {name=l9 lab=GND}
 C {devices/code_shown.sym} -640 380 0 0 {name=control only_toplevel=false value="
 * Bin each device on its finger width W/nf, as in the extracted netlist.
-.option wnflag=1
+* On KLU, dynamic gmin stepping carried a net to some 1e154 V in the ac deck
+* at tt, code 11, of the CI run at 33bc0bb, where the square in the
+* res_xhigh_po model overflows into an ngspice error that voids the run. The
+* sparse solver converges from the run's own guesses without gmin stepping,
+* at about 2.6 times the time of KLU with gmin stepping for this deck.
+.option wnflag=1 sparse
 .param code = 0
 
 * Gaussian rise to the peak at pulse_at, exponential decay after it. The
@@ -96,11 +101,6 @@ save i(vin) i(vsense)
 set op_blocks = ( x1 )
 set op_ports = ( in out g0 g1 g2 g3 vdd )
 set op_tran
-* Every point starts by dynamic gmin stepping (op_gmin_first in
-* benches/op_check.spice). The deck stays on KLU, which runs its
-* transients two to three times as fast as the sparse solver, and KLU's
-* plain Newton run fails at about half of the code changes.
-set op_gmin_first
 set op_sweep = ( 0.5n 120n )
 
 * the delays live in the const plot, which destroy all keeps
