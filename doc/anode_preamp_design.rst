@@ -367,16 +367,17 @@ run, by spice3 gmin stepping in 30 steps and by source stepping. A code with a p
 prints failed. Since commit 0b4327f every bench runs this check (section 8), and res_high_po filters would
 remove the cause at 10 nA more noise (pending row design:op:res-xhigh-solutions).
 
-Sign-off runs on the KLU solver, which made the revision-2 benches three to five times faster with the same
-figures. The noise deck keeps the sparse solver, because ngspice runs ``.noise`` on it only. Since commit 2cb2f6c
-the zin, idd and psrr decks run on the sparse solver as well (section 8.5), and since commit a26f20d the gain, mc
-and loop decks too, while the ac, pulse and position decks on KLU solve every point by gmin stepping (section 8.6).
+The sign-off header selects the KLU solver, which made the revision-2 benches three to five times faster with
+the same figures. The noise deck has always used the sparse solver, because ngspice runs ``.noise`` on it only.
+The zin, idd and psrr decks moved to it at commit 2cb2f6c (section 8.5), the gain, mc and loop decks at commit
+a26f20d, and the ac, pulse and headroom decks at commit 1a053d9. Only the position deck, which solves every point
+by gmin stepping, and the start-up deck, which solves no operating point, stay on KLU (section 8.6).
 
 8 Operating-point check and bench cost
 ======================================
 
 Sections 8.1 to 8.4 were measured on the revision-2 block. Section 8.5 gives the cost of revision 3, and section
-8.6 the solver of each deck since commit a26f20d with the time of the CI run at commit ae8552b.
+8.6 the solver of each deck since commit a26f20d with the time of the CI runs since then.
 
 8.1 Operating-point check
 -------------------------
@@ -402,8 +403,8 @@ the same net 10 mV inside the rail: no figure fails                 rail-1.2
 10 mV past and inside the lower rail, in an AC and a transient      rail-1.3
 every block of the position bench is checked                        rail-1.4
 one attempt in the start-up bench                                   rail-1.5
-a first solution off the rails that the second attempt mends        rail-2.1 (gain and zin)
-a bench that starts by gmin stepping (ac, pulse): no plain run      rail-2.1, gain-2.8, gain-2.9
+a first solution off the rails that the second attempt mends        rail-2.1 (gain, zin, ac, pulse)
+a bench that starts by gmin stepping (position): no plain run       rail-2.1, gain-2.8, gain-2.9
 a point that no attempt mends                                       gain-2.6, rail-1.1
 a stand-in without one of the checked nets                          rail-3.1, rail-3.2
 the net list read from the netlist, a net added, unreadable input   gen-4.1 to gen-4.7
@@ -625,33 +626,23 @@ gain deck moved to the sparse solver in commit a26f20d (section 8.6). A ``make s
 gave delay_spread 0.0295 ns at ss_lv_hot, against 0.0272 ns at ff_hv_hot in this run, with the same figures for
 the open rows.
 
-8.6 Solver per deck since commit a26f20d
-----------------------------------------
+8.6 Solver per deck
+-------------------
 
 The CI run at commit 882015a failed after 1694 s. In its sign-off step (1404 s on the CI's host) the ac deck
 at tt printed ``Error: -4.44781e+154, 2 out of range for ^``, so the bw and peaking rows had no value at tt. The
 deck ran on KLU, where a plain Newton run that fails can leave a net near 1e154 V. The res_xhigh_po model
-squares that voltage, the square overflows, and ngspice stops the run with the error. The same deck had
+squares that voltage, the square overflows, and ngspice prints the error, which voids the run. The same deck had
 converged on this machine in the clean-clone run at commit 2cb2f6c (section 8.5), so whether a failed plain run
 reaches the overflow depends on the host, as the false solutions of the same model do (section 7).
 
-Since commit a26f20d no deck runs a plain Newton run on KLU. The solver and first attempt of each deck are
-listed in the following table.
-
-=====================================  =======  ===================================================
-Deck                                   Solver   First attempt at each point
-=====================================  =======  ===================================================
-prime (cace/op_prime.spice)            as deck  dynamic gmin stepping
-zin, idd, psrr, noise, gain, mc, loop  sparse   plain Newton from the primed guesses
-ac, pulse, position                    KLU      dynamic gmin stepping (op_gmin_first)
-headroom                               KLU      dynamic gmin stepping at both points
-startup                                KLU      no operating point, every node from 0 V (uic)
-=====================================  =======  ===================================================
-
-KLU stays on the ac, pulse and position decks, because an AC point or a time step of the extracted block costs
-about half as much there. The split comes from the following runs on the decks and extracted netlists of the
-clean-clone run at commit 2cb2f6c, eight at a time on this machine. The logs of these runs were lost in a reset
-of the machine and are not in the repository, so only the times and the largest differences remain.
+Commit a26f20d took every plain Newton run off KLU. The prime went straight to dynamic gmin stepping, and the gain,
+mc and loop decks joined the zin, idd, psrr and noise decks on the sparse solver. The ac, pulse and position decks
+stayed on KLU and started every point by dynamic gmin stepping (op_gmin_first), because an AC point or a time step
+of the extracted block costs about half as much there. The split came from the following runs on the decks and
+extracted netlists of the clean-clone run at commit 2cb2f6c, eight at a time on this machine. The logs of these
+runs were lost in a reset of the machine and are not in the repository, so only the times and the largest
+differences remain.
 
 ==========================================  ===============  ===============  ======
 Deck                                        KLU, plain, s    KLU, gmin, s     Sparse
@@ -726,8 +717,91 @@ loop at tt, regulation loop                86.8     every sweep at one point    
 position at tt                             363      both transients stopped at 1 ns         244.5
 =========================================  =======  ======================================  =========
 
-The 22 operating points of an mc sample with its set-up thus take 57 % of it, and the two operating points of
-the position deck (eight extracted blocks, by dynamic gmin stepping) about two thirds. Only the loop deck is
-dominated by its AC points. The position deck with the revision-3 guesses of ``cace/op_guesses.spice`` on all
-eight blocks took 227.6 s cut short. On the sparse solver it was stopped unfinished after about 280 s, already
-longer than on KLU. Neither change was taken.
+The set-up and the 22 operating points of an mc sample thus take 57 % of it, and only the loop deck is dominated
+by its AC points. The position deck spends most of its time reading the netlist. ngspice's ``rusage`` on the copy
+cut short gives 127 s for the subcircuit and parameter expansion of the eight extracted blocks, 13 s for the
+first pass, and 81 s for the second, 66 s of which repeated the expansion after the reset that the spread
+event's parameters needed. The expansion grows with the square of the deck. The block alone with its corner
+header took 1.5 s for one instance, 6.0 s for two and 29.9 s for four. The position deck with the revision-3
+guesses of ``cace/op_guesses.spice`` on all eight blocks took 227.6 s cut short. On the sparse solver it was
+stopped unfinished after about 280 s, already longer than on KLU. Neither change was taken.
+
+Since commit 65bbcf4 the spread event switches its sources by alter and needs no reset. Three sources for inputs
+3, 4 and 5 at first (0.5, 1 and 0.5 of the peak) start at m = 0, and the second pass sets the eight single
+pulses to m = 0 and these to 1 and moves the gate sources to code 15, as the mc deck does. On the copy of the
+deck at tt the eight errors and the headroom are unchanged to the printed digits and the centroid error reads
+9.62049 against 9.62066 % of pitch, in 265 s against 323 s, two runs at a time. A first form that read the
+spread from a source voltage inside the pulse expressions slowed the transient on the extracted block by more
+than ten times (300 ns unfinished after 7 minutes against 11.5 s) and was dropped. The stand-in tests of the
+position bench (``tests/position.test``) pass with both forms, and the default stand-in gives the figures of the
+earlier deck to the printed digits.
+
+The clean-clone run of ``.ci/run`` at commit 33bc0bb, which changed only documents after ae8552b, failed on this
+machine. In the ac deck at tt, code 11, dynamic gmin stepping on KLU printed ``Error: -4.44781e+154, 2 out of range
+for ^``. ngspice went on by true gmin stepping and printed every figure, but the error voids the run, so the bw and
+peaking rows had no value at tt. Gmin stepping first on KLU therefore does not prevent the overflow. The bench
+sources were those of the passing run at ae8552b, and the layouts of the two runs hold the same shapes, but the
+extracted netlists differ. Both have 6800 resistors with the same total, while the device terminals tap other
+subnodes of the supply and input nets and the capacitors merge into 2098 or 2085 elements, so each run's extraction
+gives the solver a slightly different circuit. Between the runs at ae8552b and 1a053d9 the figures of the decks
+that did not change moved by at most 0.04 %. Since commit 1a053d9 the ac, pulse and headroom decks run on the
+sparse solver as well. The solver and first attempt of each deck are listed in the following table.
+
+=================================================  =======  ==============================================
+Deck                                               Solver   First attempt at each point
+=================================================  =======  ==============================================
+prime (cace/op_prime.spice)                        as deck  dynamic gmin stepping
+zin, idd, psrr, noise, gain, mc, loop, ac, pulse   sparse   plain Newton from the primed guesses
+headroom                                           sparse   dynamic gmin stepping at both points
+position                                           KLU      dynamic gmin stepping (op_gmin_first)
+startup                                            KLU      no operating point, every node from 0 V (uic)
+=================================================  =======  ==============================================
+
+Copies of the decks of the run at 33bc0bb were run at tt, four at a time on this machine, on both solvers. The ac
+deck took 59 s against 36 s, with bw within 0.010 % and peaking within 0.001 %. The pulse deck took 105 s against
+40 s, with the pulse gain within 0.004 points and the delays within 0.13 ps. The headroom deck at ss_lv_cold gives
+the same least margin on both solvers. These copies, like those of the cut-short table above, ran without the
+sign-off's start-up file, so ngspice read them without its HSPICE compatibility mode (``hsa``). Their bw differs
+from the sign-off's by 0.004 % and their pulse gain by 0.0005 points, and the headroom deck's least margin reads
+0.0893 V against the sign-off's 0.0843 V, through a leg node (P3) that sits 6 mV lower. The comparisons between
+solvers and between deck versions were each made within one setting. The position deck keeps KLU and gmin
+stepping at its two points per corner, where the same overflow remains possible (pending row
+design:op:res-xhigh-solutions).
+
+The clean-clone run of ``.ci/run`` at commit 1a053d9 on 2 cores of this machine (``taskset -c 0,1``, empty HOME)
+ended with exit 0 after 3034 s and ``SIGNOFF OPEN``, with the same four rows open. Every row's worst figure equals
+that of the run at ae8552b to the printed digits, with delay_spread at 0.027212 ns against 0.027219 ns. Against
+that run, the pulse gain at tt moved by up to 0.0044 points on the sparse solver (-0.3228 against -0.3272 %) and
+the position errors by at most 0.0093 %. No run reached the overflow. On the sparse solver no point after the prime
+needed gmin stepping, apart from the headroom deck's two points, which start by it. The core time of each bench is
+listed in the following table, measured as in section 8.3, with the sum of the run at ae8552b beside it.
+
+========  =====  ==========  =========  ==========  =========  ====  =======
+Bench     tt     ss_lv_cold  ss_lv_hot  ff_hv_cold  ff_hv_hot  Sum   ae8552b
+========  =====  ==========  =========  ==========  =========  ====  =======
+zin       17     20          20         21          25         103   92
+ac        60     55          63         60          45         282   112
+gain      13     16          16         15          12         73    72
+noise     65     63          61         58          56         303   288
+idd       11     12          9          12          9          51    54
+loop      168    165         163        167         177        839   1048
+startup   23     21          24         24          18         109   137
+pulse     107    104         99         110         114        535   234
+psrr      18     18          18         22          17         93    94
+mc        -      21.9        22.4       -           -          1772  2255
+position  293    245         255        270         246        1309  1362
+headroom  14     19          14         8           8          63    25
+total                                                          5532  5773
+========  =====  ==========  =========  ==========  =========  ====  =======
+
+The ac, pulse and headroom decks cost 509 core-seconds more on the sparse solver, while the mc and loop decks,
+which did not change, ran 692 core-seconds faster than in the run at ae8552b, so this machine's speed moved by
+20 to 25 % between the two runs. The steps of the run are listed in the following table.
+
+=======  =======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
+Step     install  home  netlist  benches  fresh  tables  layout  test  signoff  predict  netnoise  pending  total
+=======  =======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
+Time, s  3        0     0        0        0      64      2       91    2842     32       0         0        3034
+=======  =======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
+
+The run misses the 50 minutes by 34 s, so the pending row ci:time stays.

@@ -54,17 +54,18 @@ R9     ss_lv_cold, code 8: a standard-VT gate      medium    legs switched at th
        to 84 MHz                                                                                             revision 3: 63.0 MHz at ss_lv_hot, 0.027
                                                                                                              ns
 R10    CI time budget undercounts runs and fault   medium    .ci/run prints the wall time of each step;      .ci/run at 9063e4f on 2 cores: 2338 s in
-       entries                                               sign-off runs on KLU and steps the code by      all, sign-off 2122 s, and 2741 s at
-                                                             alter; position at code 8 in one transient; mc  2313d6e (3864 s at 2f3085e); each bench's
-                                                             and loop on 10 points a decade, read on a       cost per corner in the design notes,
-                                                             cubic; every deck saves only what it reads;     section 8.3; revision 3: 4350 s at c7e2224
-                                                             revision 3: nine decks start from their own     and 4702 s at 2cb2f6c, over 60 minutes,
-                                                             first point, and the zin, idd and psrr decks    section 8.5; 3141 s at ae8552b (sign-off
-                                                             run on the sparse solver; since a26f20d the     2934 s), over the issue's 50 minutes,
-                                                             gain, mc and loop decks too, and the ac, pulse  pending (ci:time), section 8.6
-                                                             and position decks start every point by gmin
-                                                             stepping, so no deck on KLU solves an
-                                                             operating point by plain Newton
+       entries                                               sign-off steps the code by alter; position at   all, sign-off 2122 s, and 2741 s at
+                                                             code 8 in one transient; mc and loop on 10      2313d6e (3864 s at 2f3085e); each bench's
+                                                             points a decade, read on a cubic; every deck    cost per corner in the design notes,
+                                                             saves only what it reads; revision 3: nine      section 8.3; revision 3: 4350 s at c7e2224
+                                                             decks start from their own first point; the     and 4702 s at 2cb2f6c, section 8.5; 3141 s
+                                                             zin, idd and psrr decks run on the sparse       at ae8552b (sign-off 2934 s) and 3034 s at
+                                                             solver since 2cb2f6c, the gain, mc and loop     1a053d9 (sign-off 2842 s), over the
+                                                             decks since a26f20d, the ac, pulse and          issue's 50 minutes, pending (ci:time),
+                                                             headroom decks since 1a053d9; only the          section 8.6
+                                                             position deck solves its points by gmin
+                                                             stepping on KLU, and since 65bbcf4 its spread
+                                                             event needs no second parse
 R11    the DOI stage summed currents, which gives  medium    not built yet (doi_sum)                         pending (doi_sum)
        the energy, not the width
 =====  ==========================================  ========  ==============================================  ==========================================
