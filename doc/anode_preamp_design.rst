@@ -804,4 +804,8 @@ Step     install  home  netlist  benches  fresh  tables  layout  test  signoff  
 Time, s  3        0     0        0        0      64      2       91    2842     32       0         0        3034
 =======  =======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
 
-The run misses the 50 minutes by 34 s, so the pending row ci:time stays.
+The run misses the 50 minutes by 34 s. A clean-clone run at commit 86c197c, which changed only documents, took
+2854 s on the same 2 cores (tables 73 s, tests 90 s, sign-off 2651 s, predict 34 s) with every row's worst
+figure as at 1a053d9. Its benches took 5124 core-seconds, with the pulse deck at 380 against 535 and the position
+deck at 1216 against 1309. The margin of 146 s under the 50 minutes is smaller than the spread between the two
+runs of the same benches, so the pending row ci:time stays with both figures.

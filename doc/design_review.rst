@@ -59,10 +59,10 @@ R10    CI time budget undercounts runs and fault   medium    .ci/run prints the 
                                                              points a decade, read on a cubic; every deck    cost per corner in the design notes,
                                                              saves only what it reads; revision 3: nine      section 8.3; revision 3: 4350 s at c7e2224
                                                              decks start from their own first point; the     and 4702 s at 2cb2f6c, section 8.5; 3141 s
-                                                             zin, idd and psrr decks run on the sparse       at ae8552b (sign-off 2934 s) and 3034 s at
-                                                             solver since 2cb2f6c, the gain, mc and loop     1a053d9 (sign-off 2842 s), over the
-                                                             decks since a26f20d, the ac, pulse and          issue's 50 minutes, pending (ci:time),
-                                                             headroom decks since 1a053d9; only the          section 8.6
+                                                             zin, idd and psrr decks run on the sparse       at ae8552b, 3034 s at 1a053d9 and 2854 s
+                                                             solver since 2cb2f6c, the gain, mc and loop     at 86c197c, against the issue's 50
+                                                             decks since a26f20d, the ac, pulse and          minutes, pending (ci:time), section 8.6
+                                                             headroom decks since 1a053d9; only the
                                                              position deck solves its points by gmin
                                                              stepping on KLU, and since 65bbcf4 its spread
                                                              event needs no second parse
