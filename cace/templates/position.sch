@@ -466,8 +466,9 @@ set op_tran
 * benches/op_check.spice). The deck stays on KLU, since a copy of it at tt
 * cut short to its operating points ran longer on the sparse solver (stopped
 * after 280 s) than on KLU (245 s), and KLU's plain Newton run from the fixed
-* guesses fails at every corner. Gmin stepping on KLU can reach the res_xhigh_po overflow
-* that voids the run (pending row design:op:res-xhigh-solutions).
+* guesses fails at every corner. Gmin stepping on KLU can reach the
+* res_xhigh_po overflow that voids the run (pending row
+* design:op:res-xhigh-solutions).
 set op_gmin_first
 setplot const
 let pitch = 2/9
