@@ -68,7 +68,7 @@ default_conditions:
     typical: 10p
   vout_cm:
     display: Vout
-    description: Voltage of the network node that OUT drives, from the node budget of eight channels
+    description: Level of OUT from the node budget of eight channels; it is held by a voltage source in every bench except the position bench, which holds both ends of its chain at it
     unit: V
     typical: 0.35
   anode_peak:
@@ -93,22 +93,22 @@ default_conditions:
     typical: 40
   chain_r:
     display: Rchain
-    description: Resistor of the charge-division chain between adjacent nodes and at each end
+    description: Resistor of the position bench's chain between adjacent nodes and at each end
     unit: Ohm
     typical: 6.6k
   chain_c:
     display: Cnode
-    description: Capacitance of each chain node to VSS
+    description: Capacitance of each node of the position bench's chain to VSS
     unit: F
     typical: 60f
   out_low:
     display: Vout min
-    description: Lowest output level at which the cancellation sinks stay saturated
+    description: Lower limit of the position bench's range check; the cancellation sinks are in triode below 0.35 V at ff_hv_hot
     unit: V
     typical: 0.25
   out_high:
     display: Vout max
-    description: Highest output level at which the PMOS output legs stay saturated at 1.35 V
+    description: Upper limit of the position bench's range check; the PMOS output cascodes are in triode at 1.0 V at ss_lv_hot
     unit: V
     typical: 1.0
 

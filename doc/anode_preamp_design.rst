@@ -63,7 +63,7 @@ The ports are listed in the following table.
 Port    Dir    Function
 ======  =====  ==============================================================
 IN      in     anode input at the booster's VGS (0.43 to 0.53 V), sinks the anode current
-OUT     out    output current into the network node, 0.35 V in every bench
+OUT     out    output current into a node held at 0.35 V in every bench except the position bench
 G0..G3  in     gain code, G3 is the MSB, driven to VDD or VSS
 VDD     pwr    1.5 V nominal, 1.35 V and 1.65 V extremes
 VSS     pwr    ground and substrate
@@ -255,6 +255,10 @@ at ff (66.1 ohm against 40.3 ohm at ff_hv_hot), and low passives lower it by 40 
 at ss_lv_cold). This is what a bias set by RS gives: the beta multiplier's current, and with it the
 transconductances of M1 and the booster, follow the resistor corner. The crossings' misses stand in the pending row
 design:crossings:zin beside the zin row. The run took 6 min 43 s on this machine.
+
+The table leaves out fast transistors at 1.35 V, which the study's corners do not hold. At fast transistors, 1.35 V
+and 85 C the zin row fails with typical and with high passives, and with high passives the bw row fails too. Both
+stand in the pending rows design:crossings:zin and design:crossings:bw.
 
 5 Sign-off results
 ==================

@@ -27,7 +27,8 @@ namespace eval datasheet {
 
     variable ports {
         IN   {anode input, sinks the anode current, held at the booster's VGS}
-        OUT  {output, sources G x Iin into the network node}
+        OUT  {output, sources G x Iin into a node held at Vout (section 3); on a node of the network the\
+            gain, bandwidth and pulse figures do not hold (section 1)}
         G0   {gain code, bit 0, driven to VDD or VSS}
         G1   {gain code, bit 1}
         G2   {gain code, bit 2}
@@ -1009,9 +1010,12 @@ proc datasheet::render {data} {
     set counts [count_states [dict get $data rows]]
     set binding [expr {[dict get $counts met] + [dict get $counts missed] + [dict get $counts {not measured}]}]
     lappend out [heading "1 Description" =] ""
+    set vout [quantity [dict get $data conditions vout_cm typical] [dict get $data conditions vout_cm unit]]
     lappend out "anode_preamp is a regulated common-gate current preamplifier for one PMT or SiPM anode on SKY130.\
-        The anode sinks its current out of IN, and OUT sources G x Iin into a node of the charge-division\
-        network. The gain is set by the 4-bit code on G3 to G0 as G = (8 + code)/16, from\
+        The anode sinks its current out of IN, and OUT sources G x Iin into a node held at $vout. On a node of\
+        the network, the block's output conductance and capacitance, which are not specified, take part of\
+        the current, most at ff_hv_hot and code 15 and more below $vout, so the gain, bandwidth and pulse\
+        figures do not hold there. The gain is set by the 4-bit code on G3 to G0 as G = (8 + code)/16, from\
         [format %g [law 0]] to [format %g [law 15]] A/A. The block runs from 1.5 V, with 1.35 V as the\
         low-voltage case." ""
     lappend out "In the last sign-off run (verdict [dict get $data report verdict]),\
