@@ -813,3 +813,18 @@ The run misses the 50 minutes by 34 s. A clean-clone run at commit 86c197c, whic
 figure as at 1a053d9. Its benches took 5124 core-seconds, with the pulse deck at 380 against 535 and the position
 deck at 1216 against 1309. The margin of 146 s under the 50 minutes is smaller than the spread between the two
 runs of the same benches, so the pending row ci:time stays with both figures.
+
+A clean-clone run at commit 35470c8, which changed only documents, the descriptions of the bench conditions and
+the text of the datasheet generator, passed with exit 0 and every row's worst figure as at 1a053d9 to the printed
+digits (its table.md), but took 4052 s on the same 2 cores, over the 60 minutes. Its steps are listed in the
+following table.
+
+=======  =======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
+Step     install  home  netlist  benches  fresh  tables  layout  test  signoff  predict  netnoise  pending  total
+=======  =======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
+Time, s  2        0     0        1        0      105     3       157   3723     61       0         0        4052
+=======  =======  ====  =======  =======  =====  ======  ======  ====  =======  =======  ========  =======  =====
+
+The tables step runs the same commands in every run and took 105 s against 64 and 73 s, and the sign-off step
+took 1.3 to 1.4 times as long as in the two runs before, so this machine ran slower in this run than in those,
+and on it the CI missed the 60 minutes. The pending row ci:time names the run.
