@@ -827,4 +827,6 @@ Time, s  2        0     0        1        0      105     3       157   3723     
 
 The tables step runs the same commands in every run and took 105 s against 64 and 73 s, and the sign-off step
 took 1.3 to 1.4 times as long as in the two runs before, so this machine ran slower in this run than in those,
-and on it the CI missed the 60 minutes. The pending row ci:time names the run.
+and on it the CI missed the 60 minutes. The next clean-clone run, at commit c7d6829, which changed only this
+section and the pending row, passed with the same table.md in 3580 s (tables 107 s, tests 169 s, sign-off 3248 s,
+predict 48 s), 20 s under the 60 minutes. The pending row ci:time names both runs.
